@@ -1,0 +1,33 @@
+# Kiesa build
+
+PYTHON ?= .venv/bin/python
+KIESA ?= .venv/bin/kiesa
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+SWITCH_TCL = $(wildcard layout/sw_*.tcl)
+SWITCH_GDS = $(patsubst layout/%.tcl,build/gds/%.gds,$(SWITCH_TCL))
+
+.PHONY: all views gds test signoff clean
+
+all: views
+	$(MAKE) gds
+
+# Schematics, Magic Tcl, predictions and benches
+views:
+	$(KIESA) build switches
+
+# GDS from the Magic Tcl
+gds: $(SWITCH_GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1 </dev/null
+	@test -s $@ || { cat build/gds/$*.magic.log; echo "Magic wrote no $@"; exit 1; }
+
+# Tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/switches.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+"""ron bench post script"""
+
+import os
+import sys
+
+from kiesa.analysis.ron import read_predictions, switch_figures
+
+# Read the sweeps of this run
+corner = os.environ.get("SIGNOFF_CORNER")
+folder = os.environ.get("SIGNOFF_DIR")
+if not corner or not folder:
+    sys.exit("ron.py: SIGNOFF_CORNER and SIGNOFF_DIR must be set")
+predictions = read_predictions("cells/switch_predictions.toml")
+
+# Print one figure of each kind a switch
+for name, simulated, error, margin in switch_figures(predictions, corner, folder):
+    print(f"* {name} at {corner}: simulated {simulated:.4g} ohm, "
+          f"predicted {predictions[name]['predicted_ohm'][corner]:.4g} ohm")
+    print(f"error_pct = {error:.4f}")
+    print(f"target_margin_pct = {margin:.4f}")

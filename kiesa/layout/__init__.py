@@ -1,0 +1,1 @@
+"""Magic Tcl writers"""

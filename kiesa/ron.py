@@ -1,0 +1,150 @@
+"""On-resistance model and switch sizing"""
+
+import math
+from dataclasses import dataclass
+
+import numpy
+import sympy
+
+# Crossing coefficient (W/L)B of the waffle gate, from the Schwarz-Christoffel
+# calculation of the reference paper; kiesa/laplace.py recomputes it
+RATIO_B = 0.55871
+
+STYLES = ("finger", "waffle", "asymmetric_waffle")
+
+
+@dataclass(frozen=True)
+class Cell:
+    """Elementary cell of one layout style."""
+    style: str
+    ratio: float
+    area: float
+
+
+def finger_cell(d1, d5):
+    """Finger cell, (W/L) = 2 d5/d1 on 2 (d1 + d5) d5."""
+    return Cell("finger", 2 * d5 / d1, 2 * (d1 + d5) * d5)
+
+
+def waffle_cell(d1, d5, ratio_b=RATIO_B):
+    """Waffle cell, (W/L) = 4 d5/d1 + 2 (W/L)B on 2 (d1 + d5)^2."""
+    return Cell("waffle", 4 * d5 / d1 + 2 * ratio_b, 2 * (d1 + d5) ** 2)
+
+
+def asymmetric_waffle_cell(d1, d5, d6, ratio_b=RATIO_B):
+    """Asymmetric waffle cell with the extra contact spacing d6."""
+    ratio = 2 * (d5 / d1 + (d5 + d6) / d1 + ratio_b)
+    return Cell("asymmetric_waffle", ratio, 2 * (d1 + d5) * (d1 + d5 + d6))
+
+
+def area_increment(cell, reference):
+    """Area change for equal on-resistance, (A/(W/L)) / (A_ref/(W/L)_ref) - 1."""
+    return (cell.area / cell.ratio) / (reference.area / reference.ratio) - 1
+
+
+def crossover_aspect_ratio(ratio_b=RATIO_B):
+    """Aspect ratio d1/d5 at which the waffle stops saving area."""
+    aspect, coefficient = sympy.symbols("aspect coefficient", positive=True)
+    increment = -1 + (1 + aspect) / (2 + aspect * coefficient)
+    root = sympy.solve(sympy.Eq(increment, 0), aspect)
+    if len(root) != 1:
+        raise ArithmeticError(f"crossover has {len(root)} roots")
+    return float(root[0].subs(coefficient, ratio_b))
+
+
+def crossover_formula():
+    """Return the crossover aspect ratio as a sympy expression of (W/L)B."""
+    aspect, coefficient = sympy.symbols("aspect coefficient", positive=True)
+    increment = -1 + (1 + aspect) / (2 + aspect * coefficient)
+    return sympy.solve(sympy.Eq(increment, 0), aspect)[0], coefficient
+
+
+def choose_style(d1, d5, d6, ratio_b=RATIO_B, styles=STYLES):
+    """Return the style with the smallest area for a given on-resistance."""
+    cells = {
+        "finger": finger_cell(d1, d5),
+        "waffle": waffle_cell(d1, d5, ratio_b),
+        "asymmetric_waffle": asymmetric_waffle_cell(d1, d5, d6, ratio_b),
+    }
+    candidates = [cells[style] for style in styles]
+    return min(candidates, key=lambda cell: cell.area / cell.ratio).style
+
+
+# Predicted on-resistance
+
+def on_resistance(kprime, vt, vgs, w_over_l):
+    """Linear-region Ron = 1/(k' (W/L) (VGS - Vt))."""
+    overdrive = vgs - vt
+    if kprime <= 0 or w_over_l <= 0:
+        raise ValueError(f"k' {kprime} and W/L {w_over_l} must be positive")
+    if overdrive <= 0:
+        raise ValueError(f"VGS {vgs} V does not exceed Vt {vt} V, so the switch is off")
+    return 1 / (kprime * w_over_l * overdrive)
+
+
+def finger_kprime(values, finger_width_um=None):
+    """k' of one corner, corrected for the finger width where one is given.
+
+    The device fit holds the change of conductance per um against the
+    reference finger width; narrow fingers conduct less per um.
+    """
+    if finger_width_um is None:
+        return values["kprime"]
+    widths, changes = values["widths"], values["changes"]
+    if not widths[0] <= finger_width_um <= widths[-1]:
+        raise ValueError(f"finger width {finger_width_um} um lies outside the fitted "
+                         f"{widths[0]} to {widths[-1]} um")
+    change = numpy.interp(finger_width_um, widths, changes)
+    return values["kprime"] * (1 + change / 100)
+
+
+def worst_corner(fit, corners, finger_width_um=None):
+    """Return the corner with the smallest k' (VDD - Vt), where a switch is weakest."""
+    if not corners:
+        raise ValueError("no corner to choose from")
+    strengths = {}
+    for corner in corners:
+        if corner.name not in fit:
+            raise ValueError(f"device fit has no corner {corner.name}")
+        values = fit[corner.name]
+        strengths[corner.name] = (finger_kprime(values, finger_width_um)
+                                  * (corner.vdd - values["vt"]))
+    return min(corners, key=lambda corner: strengths[corner.name])
+
+
+def required_ratio(fit, corner, target_ohm, finger_width_um=None):
+    """W/L that gives the target Ron at one corner."""
+    values = fit[corner.name]
+    kprime = finger_kprime(values, finger_width_um)
+    return 1 / (kprime * (corner.vdd - values["vt"]) * target_ohm)
+
+
+@dataclass(frozen=True)
+class FingerSize:
+    finger_width_nm: int
+    finger_count: int
+    area_um2: float
+
+    @property
+    def width_um(self):
+        return self.finger_count * self.finger_width_nm / 1000
+
+
+def size_finger(required_width_nm, area_of, width_range_nm, step_nm=10):
+    """Smallest-area finger width and count whose total width meets the need.
+
+    required_width_nm(finger_width_nm) gives the total width that a finger
+    width needs, and area_of(finger_width_nm, finger_count) the drawn area.
+    Every finger width of the range is tried, each with the fewest fingers
+    that reach its required width, so the search is exhaustive and repeatable.
+    """
+    low, high = width_range_nm
+    if low > high or low <= 0 or step_nm <= 0:
+        raise ValueError(f"finger width range {width_range_nm} nm is empty")
+    best = None
+    for finger_width in range(low, high + 1, step_nm):
+        count = max(1, math.ceil(required_width_nm(finger_width) / finger_width))
+        area = area_of(finger_width, count)
+        if best is None or area < best.area_um2:
+            best = FingerSize(finger_width, count, area)
+    return best

@@ -1,0 +1,4 @@
+# Garbled rule file
+kit = "sky130A
+[rule.d1
+value = = 0.5

@@ -1,0 +1,34 @@
+# Kiesa
+
+Kiesa sizes a 10-bit, 1 MS/s differential SAR ADC on the SKY130 5 V thick-oxide devices from equations. It writes the netlists, the ngspice benches and the Magic Tcl that draws the layouts, and it proves the result in batch ngspice 45. The converter must still convert when its supply sags to 2.5 V. Kiesa also sizes switches for a target on-resistance in the smallest area, in finger, waffle and asymmetric waffle styles.
+
+## Set-up and use
+
+On a fresh machine, run one of these from the project's root. Each installs what Kiesa needs (a virtual environment in `.venv` and any missing system package) before it starts.
+
+| Command | What it does |
+|---|---|
+| `bash .ci/setup make` | sizes every cell and writes its schematic, Magic Tcl, predictions and bench, then draws each GDS in `build/gds` |
+| `bash .ci/setup make test` | the above, then the tests (pytest) and `signoff run signoff/switches.toml` |
+
+CI runs `bash .ci/run`, which runs the second command and prints `signoff/pending`.
+
+The Python dependencies are numpy, scipy, sympy, optuna, spicelib, jinja2 and matplotlib, with pytest for the tests. Every one is served by PyPI, so none is replaced.
+
+## Tools the project needs
+
+Kiesa uses Magic, ngspice 45, netgen and KLayout, with the SKY130 kit `sky130A` under `$PDK_ROOT`.
+
+Sign-off is the `signoff` command, which the project does not contain. It runs DRC in KLayout and Magic, LVS in netgen, extraction and the benches on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of unmet figures and of parts not built yet.
+
+## Commands
+
+| Command | Job |
+|---|---|
+| `kiesa build switches` | sizes the switches of `design/switches.toml` and writes `cells/`, `layout/`, `cells/switch_predictions.toml` and `benches/ron.sp` |
+| `kiesa fit device` | fits k' and Vt of both thick-oxide devices at the three corners and writes `data/device_fit.toml` |
+| `kiesa fit mim` | fits the MiM mismatch coefficient from the kit's Monte Carlo and writes `data/mim_fit.toml` |
+| `kiesa size design/sar10.toml` | prints each bound on the unit capacitor and which one wins |
+| `kiesa laplace` | solves the waffle gate crossing and prints (W/L)E and (W/L)B |
+
+The user guide is in `doc/`.
