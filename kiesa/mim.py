@@ -42,8 +42,8 @@ HEADER = """\
 # Relative values are fractions, so 0.0047 um is 0.47 %um."""
 
 REQUIRED_NUMBERS = ("coefficient_um", "coefficient_standard_error_um", "area_exponent",
-                    "edge_growth_um", "density_ff_per_um2", "seed", "samples_per_size")
-REQUIRED_SIZE_NUMBERS = ("side_um", "effective_area_um2", "samples", "mean_ff",
+                    "edge_growth_um", "density_fF_per_um2", "seed", "samples_per_size")
+REQUIRED_SIZE_NUMBERS = ("side_um", "effective_area_um2", "samples", "mean_fF",
                          "sigma_relative", "pelgrom_relative")
 
 
@@ -276,16 +276,16 @@ def write_mim_fit(path, fit, kit_mim, seed, samples, process=PROCESS):
              "# Kit values; the measured ones come from the simulated means",
              f"kit_coefficient_um = {kit_mim.coefficient_um:.6f}",
              f"edge_growth_um = {kit_mim.edge_growth_um:.4f}",
-             f"density_ff_per_um2 = {kit_mim.density_ff_per_um2:.4f}",
+             f"density_fF_per_um2 = {kit_mim.density_ff_per_um2:.4f}",
              f"measured_edge_growth_um = {fit.measured_edge_growth_um:.5f}",
-             f"measured_density_ff_per_um2 = {fit.measured_density_ff_per_um2:.5f}"]
+             f"measured_density_fF_per_um2 = {fit.measured_density_ff_per_um2:.5f}"]
     for size in fit.sizes:
         lines += ["",
                   "[[size]]",
                   f"side_um = {size.side_um:.2f}",
                   f"effective_area_um2 = {size.effective_area_um2:.4f}",
                   f"samples = {size.samples}",
-                  f"mean_ff = {size.mean_ff:.5f}",
+                  f"mean_fF = {size.mean_ff:.5f}",
                   f"sigma_relative = {size.sigma_relative:.7f}",
                   f"pelgrom_relative = {size.pelgrom_relative:.7f}"]
     path = Path(path)

@@ -45,7 +45,8 @@ def test_device_limits_match_the_kit():
 
 def test_sums_match_their_parts():
     rules = read_rules(RULE_FILE)
-    parts = {rule.kit_rule: rule.value for rule in rules.rules.values() if rule.source == "magic"}
+    parts = {rule.kit_rule: rule.value for rule in rules.rules.values()
+             if rule.source in ("magic", "device")}
     for rule in rules.rules.values():
         if rule.source != "sum":
             continue

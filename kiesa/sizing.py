@@ -1,0 +1,331 @@
+"""Unit capacitor sizing"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import sympy as sp
+from scipy.constants import Boltzmann, zero_Celsius
+
+from kiesa.kit import KitError, magic_tech
+from kiesa.mim import read_mim_fit
+
+# Symbols, in SI units except where the name says um
+C_UNIT = sp.Symbol("C_u", positive=True)
+SIDE = sp.Symbol("s_um", real=True)
+BITS = sp.Symbol("N", positive=True)
+BOLTZMANN = sp.Symbol("k", positive=True)
+TEMPERATURE = sp.Symbol("T", positive=True)
+VDD = sp.Symbol("V_DD", positive=True)
+KTC_BUDGET = sp.Symbol("b_kTC", positive=True)
+PELGROM = sp.Symbol("A_um", positive=True)
+GROWTH = sp.Symbol("dw_um", positive=True)
+DENSITY = sp.Symbol("rho", positive=True)
+DNL_LIMIT = sp.Symbol("DNL_max", positive=True)
+SIGMA_MULTIPLE = sp.Symbol("m", positive=True)
+WIDTH_MIN = sp.Symbol("w_min_um", positive=True)
+ROUTE = sp.Symbol("C_route", positive=True)
+ROUTE_FRACTION = sp.Symbol("f_route", positive=True)
+
+# Units a side, and the LSB of a differential range of 2 VDD over 2^N codes
+UNITS = 2 ** (BITS - 1)
+LSB = VDD / UNITS
+
+# A square unit of drawn side s has the capacitance rho (s + dw)^2
+CAPACITANCE = sp.Eq(C_UNIT, DENSITY * (SIDE + GROWTH) ** 2)
+
+# kT/C: each side samples kT/(512 Cu) on its top plates, and the two sides add
+KTC = sp.Eq(sp.sqrt(2 * BOLTZMANN * TEMPERATURE / (UNITS * C_UNIT)), KTC_BUDGET * LSB)
+
+# Matching: at the major carry the MSB group of one side replaces the 255 units
+# below it, so the code width carries the mismatch of 511 units
+MATCHING = sp.Eq(SIGMA_MULTIPLE * sp.sqrt(UNITS - 1) * PELGROM / (SIDE + GROWTH), DNL_LIMIT)
+
+# Smallest drawable MiM
+DRAWABLE = sp.Eq(SIDE, WIDTH_MIN)
+
+# Routing capacitance of a unit as a share of the unit
+ROUTING = sp.Eq(ROUTE / C_UNIT, ROUTE_FRACTION)
+
+# Kit rule of the smallest MiM width
+CAPM_WIDTH_RULE = "capm.1"
+
+# Agreement of the stated route capacitance with the kit's extraction values
+ROUTE_TOLERANCE = 0.01
+
+
+class DesignError(ValueError):
+    """A design file is missing, garbled or lacks a value."""
+
+
+@dataclass(frozen=True)
+class Bound:
+    name: str
+    about: str
+    capacitance_ff: float
+    side_um: float
+    equation: str
+
+
+@dataclass(frozen=True)
+class UnitCapacitor:
+    bounds: tuple[Bound, ...]
+    winner: Bound
+
+    @property
+    def capacitance_ff(self):
+        return self.winner.capacitance_ff
+
+    @property
+    def side_um(self):
+        return self.winner.side_um
+
+
+def read_design(path):
+    """Read a design file as a dict, raising DesignError if missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no design file at {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path} is not valid TOML: {error}")
+
+
+def design_number(design, section, key):
+    """Return a positive finite number of a design section."""
+    table = design.get(section)
+    if not isinstance(table, dict):
+        raise DesignError(f"design has no [{section}] table")
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"design value {section}.{key} is missing or not a number")
+    if not math.isfinite(value) or value <= 0:
+        raise DesignError(f"design value {section}.{key} is {value}, not a positive number")
+    return float(value)
+
+
+def design_text(design, section, key):
+    """Return a non-empty string of a design section."""
+    table = design.get(section)
+    value = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(value, str) or not value.strip():
+        raise DesignError(f"design value {section}.{key} is missing or not a string")
+    return value
+
+
+def fit_number(mim_fit, key):
+    """Return a positive number of a MiM fit dict."""
+    value = mim_fit.get(key) if isinstance(mim_fit, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"MiM fit value {key} is missing or not a positive number")
+    return float(value)
+
+
+def tech_section(tech_text, name):
+    """Return the lines of one section of a Magic technology file."""
+    match = re.search(rf"^{name}\b(.*?)^end\b", tech_text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise KitError(f"Magic technology file has no {name} section")
+    joined = re.sub(r"\\\n", " ", match.group(1))
+    return [line.strip() for line in joined.splitlines()
+            if line.strip() and not line.strip().startswith("#")]
+
+
+def drc_width_um(tech_text, kit_rule):
+    """Return the width rule that a Magic DRC statement names, in um.
+
+    DRC distances are in internal units divided by the drc section's
+    scalefactor, and an internal unit is the cifoutput scalefactor in nm.
+    """
+    # Internal unit
+    internal = None
+    for line in tech_section(tech_text, "cifoutput"):
+        match = re.fullmatch(r"scalefactor\s+(\d+)\s+nanometers", line)
+        if match:
+            internal = int(match.group(1))
+            break
+    if not internal:
+        raise KitError("Magic technology file gives no cifoutput scalefactor in nanometers")
+
+    # DRC scale and the rule
+    statements = tech_section(tech_text, "drc")
+    scale = 1
+    for line in statements:
+        match = re.fullmatch(r"scalefactor\s+(\d+)", line)
+        if match:
+            scale = int(match.group(1))
+            break
+    widths = set()
+    for line in statements:
+        match = re.match(r"width\s+\S+\s+(\d+)\s+\".*\(" + re.escape(kit_rule) + r"\)", line)
+        if match:
+            widths.add(int(match.group(1)) * internal / scale / 1000)
+    if len(widths) != 1:
+        raise KitError(f"Magic technology file gives {len(widths)} widths for {kit_rule}")
+    return widths.pop()
+
+
+def extraction_capacitance(tech_text, types, plane, variant):
+    """Return (area aF/um2, perimeter aF/um) of a layer to substrate in one extract variant."""
+    current = set()
+    found = {"defaultareacap": set(), "defaultperimeter": set()}
+    for line in tech_section(tech_text, "extract"):
+        words = line.split()
+        if words[0] == "variants" or (words[0] == "style" and "variants" in words):
+            listed = words[words.index("variants") + 1:]
+            current = {name.strip("()") for name in " ".join(listed).split(",")}
+            continue
+        if words[0] in found and words[1:3] == [types, plane] and len(words) == 4:
+            if variant in current or "*" in current:
+                found[words[0]].add(float(words[3]))
+    for keyword, values in found.items():
+        if len(values) != 1:
+            raise KitError(f"extract variant {variant} gives {len(values)} values of "
+                           f"{keyword} {types} {plane}")
+    return found["defaultareacap"].pop(), found["defaultperimeter"].pop()
+
+
+def check_route_capacitance(design, tech_text):
+    """Make sure the design's route capacitance follows from its route and the kit."""
+    section = "unit_capacitor"
+    length = design_number(design, section, "route_length_um")
+    width = design_number(design, section, "route_width_um")
+    per_um = design_number(design, section, "route_capacitance_aF_per_um")
+    stated = design_number(design, section, "route_capacitance_fF")
+    area, perimeter = extraction_capacitance(
+        tech_text, design_text(design, section, "route_magic_types"),
+        design_text(design, section, "route_magic_plane"),
+        design_text(design, section, "route_extraction_variant"))
+
+    # Per-um value of a line with both edges exposed
+    kit_per_um = area * width + 2 * perimeter
+    if abs(per_um / kit_per_um - 1) > ROUTE_TOLERANCE:
+        raise DesignError(f"route capacitance {per_um} aF/um differs from the kit's "
+                          f"{kit_per_um:.2f} aF/um by more than {ROUTE_TOLERANCE:.0%}")
+    if abs(stated / (length * per_um / 1000) - 1) > ROUTE_TOLERANCE:
+        raise DesignError(f"route capacitance {stated} fF is not {length} um x {per_um} aF/um "
+                          f"within {ROUTE_TOLERANCE:.0%}")
+    return stated
+
+
+def side_from_capacitance(capacitance_ff, density_ff_per_um2, growth_um):
+    """Return the drawn side of a square unit; any side meets a bound below dw^2 rho."""
+    # Take the root on the positive branch of the square
+    values = {C_UNIT: capacitance_ff, DENSITY: density_ff_per_um2, GROWTH: growth_um}
+    roots = [float(root.subs(values)) for root in sp.solve(CAPACITANCE, SIDE)]
+    return max(0.0, max(roots))
+
+
+def capacitance_from_side(side_um, density_ff_per_um2, growth_um):
+    """Return the capacitance in fF of a square unit of drawn side side_um."""
+    return float(CAPACITANCE.rhs.subs({SIDE: side_um, DENSITY: density_ff_per_um2,
+                                       GROWTH: growth_um}))
+
+
+def equation_text(equation):
+    """Return an equation as 'left = right'."""
+    return f"{sp.sstr(equation.lhs)} = {sp.sstr(equation.rhs)}"
+
+
+def largest_bound(bounds):
+    """Return the bound with the largest capacitance, the first of equal ones."""
+    if not bounds:
+        raise ValueError("no bound to choose from")
+    winner = bounds[0]
+    for bound in bounds[1:]:
+        if bound.capacitance_ff > winner.capacitance_ff:
+            winner = bound
+    return winner
+
+
+def size_unit_capacitor(design: dict, mim_fit: dict) -> UnitCapacitor:
+    """Size the unit capacitor as the largest of its four bounds."""
+    # Converter and budget values
+    bits = design_number(design, "converter", "resolution_bit")
+    if bits != int(bits) or bits < 2:
+        raise DesignError(f"design value converter.resolution_bit is {bits}, not a whole "
+                          "number of at least 2")
+    vdd = design_number(design, "converter", "vdd_min_v")
+    temperature = design_number(design, "converter", "temperature_c") + zero_Celsius
+    ktc_budget = design_number(design, "noise", "kt_c_lsb_rms")
+    dnl_limit = design_number(design, "linearity", "dnl_limit_lsb")
+    multiple = design_number(design, "linearity", "dnl_sigma_multiple")
+    fraction = design_number(design, "unit_capacitor", "routing_fraction_max")
+    kit = design.get("kit")
+    if not isinstance(kit, str) or not kit:
+        raise DesignError("design names no kit")
+
+    # MiM values
+    coefficient = fit_number(mim_fit, "coefficient_um")
+    growth = fit_number(mim_fit, "edge_growth_um")
+    density = fit_number(mim_fit, "density_fF_per_um2")
+
+    # Kit rules
+    tech_text = magic_tech(kit).read_text(errors="replace")
+    width_min = drc_width_um(tech_text, CAPM_WIDTH_RULE)
+    route = check_route_capacitance(design, tech_text)
+    bounds = []
+
+    # kT/C
+    expression = sp.solve(KTC, C_UNIT)[0]
+    value = float(expression.subs({BITS: bits, BOLTZMANN: Boltzmann, TEMPERATURE: temperature,
+                                   VDD: vdd, KTC_BUDGET: ktc_budget})) * 1e15
+    bounds.append(Bound("kT/C", f"{ktc_budget:g} LSB rms at {vdd:g} V and "
+                        f"{temperature - zero_Celsius:g} C",
+                        value, side_from_capacitance(value, density, growth), equation_text(KTC)))
+
+    # Matching
+    expression = sp.solve(MATCHING, SIDE)[0]
+    side = float(expression.subs({SIGMA_MULTIPLE: multiple, BITS: bits, PELGROM: coefficient,
+                                  GROWTH: growth, DNL_LIMIT: dnl_limit}))
+    bounds.append(Bound("matching", f"{multiple:g} sigma of DNL at the major carry within "
+                        f"{dnl_limit:g} LSB", capacitance_from_side(side, density, growth),
+                        side, equation_text(MATCHING)))
+
+    # Smallest drawable
+    side = float(sp.solve(DRAWABLE, SIDE)[0].subs(WIDTH_MIN, width_min))
+    bounds.append(Bound("drawable", f"{CAPM_WIDTH_RULE}, smallest MiM width {width_min:g} um",
+                        capacitance_from_side(side, density, growth), side, equation_text(DRAWABLE)))
+
+    # Routing
+    expression = sp.solve(ROUTING, C_UNIT)[0]
+    value = float(expression.subs({ROUTE: route, ROUTE_FRACTION: fraction}))
+    bounds.append(Bound("routing", f"{route:g} fF of route within {fraction:.0%} of a unit",
+                        value, side_from_capacitance(value, density, growth), equation_text(ROUTING)))
+
+    return UnitCapacitor(tuple(bounds), largest_bound(bounds))
+
+
+def main(argv: list[str]) -> int:
+    """Run `kiesa size DESIGN`: print each bound of the unit capacitor and the winner."""
+    parser = argparse.ArgumentParser(prog="kiesa size",
+                                     description="Size the unit capacitor from a design file.")
+    parser.add_argument("design", help="design file, such as design/sar10.toml")
+    parser.add_argument("--mim-fit", default="data/mim_fit.toml",
+                        help="MiM fit written by `kiesa fit mim`")
+    args = parser.parse_args(argv)
+
+    try:
+        print(f"reading {args.design} and {args.mim_fit}", flush=True)
+        unit = size_unit_capacitor(read_design(args.design), read_mim_fit(args.mim_fit))
+    except (ValueError, KitError) as error:
+        print(f"kiesa size: {error}", file=sys.stderr)
+        return 1
+
+    # Bounds and the winner
+    print(f"{'bound':<10} {'C fF':>8} {'side um':>8}  reason")
+    for bound in unit.bounds:
+        print(f"{bound.name:<10} {bound.capacitance_ff:>8.4f} {bound.side_um:>8.4f}  "
+              f"{bound.about}")
+    print("equations, with C_u = rho (s_um + dw_um)^2:")
+    for bound in unit.bounds:
+        print(f"{bound.name:<10} {bound.equation}")
+    print(f"unit capacitor: {unit.winner.name} wins, {unit.capacitance_ff:.4f} fF, "
+          f"{unit.side_um:.4f} um square")
+    return 0
