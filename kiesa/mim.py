@@ -134,7 +134,13 @@ def read_kit_mim(kit=None):
 
 
 def sample_deck(sides_um, samples, seed, process=PROCESS, kit=None):
-    """Return a deck of independent MiM instances, each with its own current probe."""
+    """Return a deck of independent MiM instances, each with its own current probe.
+
+    ngspice draws the model's AGAUSS once for every instance while it expands
+    the subcircuits, in instance order, before any .control block runs. A
+    `set rndseed` in .control therefore comes too late; .options seed is read
+    before the expansion and makes the draws repeat.
+    """
     lines = [f"* {DEVICE} mismatch samples, written by kiesa.mim",
              f".options seed={int(seed)}",
              library_line(process, kit),
@@ -178,8 +184,7 @@ def fit_pelgrom(sides_um, capacitances, edge_growth_um):
     """Fit sigma(C)/C = A / sqrt(effective area) to square MiM samples.
 
     capacitances holds one array a side in F. A is the pooled estimate
-    sqrt(sum (n - 1) s^2 a / sum (n - 1)), the maximum-likelihood value for
-    the Pelgrom form. The exponent of a free log-log fit and the edge growth
+    sqrt(sum (n - 1) s^2 a / sum (n - 1)) over the sizes. The exponent of a free log-log fit and the edge growth
     and density of a line through sqrt(mean C) against the side come along
     as checks of the form.
     """

@@ -14,7 +14,7 @@ from scipy.constants import Boltzmann, zero_Celsius
 from kiesa.kit import KitError, magic_tech
 from kiesa.mim import read_mim_fit
 
-# Symbols, in SI units except where the name says um
+# Symbols. kT/C is solved in SI units; the area relation takes um and fF.
 C_UNIT = sp.Symbol("C_u", positive=True)
 SIDE = sp.Symbol("s_um", real=True)
 BITS = sp.Symbol("N", positive=True)
@@ -38,11 +38,13 @@ LSB = VDD / UNITS
 # A square unit of drawn side s has the capacitance rho (s + dw)^2
 CAPACITANCE = sp.Eq(C_UNIT, DENSITY * (SIDE + GROWTH) ** 2)
 
-# kT/C: each side samples kT/(512 Cu) on its top plates, and the two sides add
+# kT/C: each side samples kT/(512 Cu) on its top plates, and the two sides add.
+# The top-plate parasitic is left out, which can only lower the noise.
 KTC = sp.Eq(sp.sqrt(2 * BOLTZMANN * TEMPERATURE / (UNITS * C_UNIT)), KTC_BUDGET * LSB)
 
 # Matching: at the major carry the MSB group of one side replaces the 255 units
-# below it, so the code width carries the mismatch of 511 units
+# below it, so the code width carries the mismatch of 511 units and
+# sigma(DNL) = sqrt(511) sigma(C)/C in LSB
 MATCHING = sp.Eq(SIGMA_MULTIPLE * sp.sqrt(UNITS - 1) * PELGROM / (SIDE + GROWTH), DNL_LIMIT)
 
 # Smallest drawable MiM
@@ -96,15 +98,15 @@ def read_design(path):
         raise DesignError(f"{path} is not valid TOML: {error}")
 
 
-def design_number(design, section, key):
-    """Return a positive finite number of a design section."""
+def design_number(design, section, key, positive=True):
+    """Return a finite number of a design section, positive unless told otherwise."""
     table = design.get(section)
     if not isinstance(table, dict):
         raise DesignError(f"design has no [{section}] table")
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"design value {section}.{key} is missing or not a number")
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(value) or (positive and value <= 0):
         raise DesignError(f"design value {section}.{key} is {value}, not a positive number")
     return float(value)
 
@@ -177,6 +179,9 @@ def extraction_capacitance(tech_text, types, plane, variant):
     found = {"defaultareacap": set(), "defaultperimeter": set()}
     for line in tech_section(tech_text, "extract"):
         words = line.split()
+        if words[0] == "style" and "variants" not in words:
+            current = {""}
+            continue
         if words[0] == "variants" or (words[0] == "style" and "variants" in words):
             listed = words[words.index("variants") + 1:]
             current = {name.strip("()") for name in " ".join(listed).split(",")}
@@ -252,7 +257,11 @@ def size_unit_capacitor(design: dict, mim_fit: dict) -> UnitCapacitor:
         raise DesignError(f"design value converter.resolution_bit is {bits}, not a whole "
                           "number of at least 2")
     vdd = design_number(design, "converter", "vdd_min_v")
-    temperature = design_number(design, "converter", "temperature_c") + zero_Celsius
+    temperature = design_number(design, "converter", "temperature_c", positive=False) \
+        + zero_Celsius
+    if temperature <= 0:
+        raise DesignError(f"design temperature {temperature - zero_Celsius} C is below "
+                          "absolute zero")
     ktc_budget = design_number(design, "noise", "kt_c_lsb_rms")
     dnl_limit = design_number(design, "linearity", "dnl_limit_lsb")
     multiple = design_number(design, "linearity", "dnl_sigma_multiple")
@@ -270,34 +279,40 @@ def size_unit_capacitor(design: dict, mim_fit: dict) -> UnitCapacitor:
     tech_text = magic_tech(kit).read_text(errors="replace")
     width_min = drc_width_um(tech_text, CAPM_WIDTH_RULE)
     route = check_route_capacitance(design, tech_text)
-    bounds = []
+    # Each bound as a capacitance in fF or a side in um, then in both
+    def by_capacitance(name, about, value, equation):
+        return Bound(name, about, value, side_from_capacitance(value, density, growth),
+                     equation_text(equation))
+
+    def by_side(name, about, side, equation):
+        return Bound(name, about, capacitance_from_side(side, density, growth), side,
+                     equation_text(equation))
 
     # kT/C
     expression = sp.solve(KTC, C_UNIT)[0]
     value = float(expression.subs({BITS: bits, BOLTZMANN: Boltzmann, TEMPERATURE: temperature,
                                    VDD: vdd, KTC_BUDGET: ktc_budget})) * 1e15
-    bounds.append(Bound("kT/C", f"{ktc_budget:g} LSB rms at {vdd:g} V and "
-                        f"{temperature - zero_Celsius:g} C",
-                        value, side_from_capacitance(value, density, growth), equation_text(KTC)))
+    celsius = temperature - zero_Celsius
+    bounds = [by_capacitance("kT/C", f"{ktc_budget:g} LSB rms at {vdd:g} V and {celsius:g} C",
+                             value, KTC)]
 
     # Matching
     expression = sp.solve(MATCHING, SIDE)[0]
     side = float(expression.subs({SIGMA_MULTIPLE: multiple, BITS: bits, PELGROM: coefficient,
                                   GROWTH: growth, DNL_LIMIT: dnl_limit}))
-    bounds.append(Bound("matching", f"{multiple:g} sigma of DNL at the major carry within "
-                        f"{dnl_limit:g} LSB", capacitance_from_side(side, density, growth),
-                        side, equation_text(MATCHING)))
+    bounds.append(by_side("matching", f"{multiple:g} sigma of DNL at the major carry within "
+                          f"{dnl_limit:g} LSB", side, MATCHING))
 
     # Smallest drawable
     side = float(sp.solve(DRAWABLE, SIDE)[0].subs(WIDTH_MIN, width_min))
-    bounds.append(Bound("drawable", f"{CAPM_WIDTH_RULE}, smallest MiM width {width_min:g} um",
-                        capacitance_from_side(side, density, growth), side, equation_text(DRAWABLE)))
+    bounds.append(by_side("drawable", f"{CAPM_WIDTH_RULE}, smallest MiM width {width_min:g} um",
+                          side, DRAWABLE))
 
     # Routing
     expression = sp.solve(ROUTING, C_UNIT)[0]
     value = float(expression.subs({ROUTE: route, ROUTE_FRACTION: fraction}))
-    bounds.append(Bound("routing", f"{route:g} fF of route within {fraction:.0%} of a unit",
-                        value, side_from_capacitance(value, density, growth), equation_text(ROUTING)))
+    bounds.append(by_capacitance("routing", f"{route:g} fF of route within {fraction:.0%} "
+                                 "of a unit", value, ROUTING))
 
     return UnitCapacitor(tuple(bounds), largest_bound(bounds))
 

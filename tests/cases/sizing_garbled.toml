@@ -1,0 +1,4 @@
+# Design file cut short inside a table header
+kit = "sky130A"
+[converter
+resolution_bit = 10
