@@ -4,8 +4,8 @@ PYTHON ?= .venv/bin/python
 KIESA ?= .venv/bin/kiesa
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-SWITCH_TCL = $(wildcard layout/sw_*.tcl)
-SWITCH_GDS = $(patsubst layout/%.tcl,build/gds/%.gds,$(SWITCH_TCL))
+LAYOUT_TCL = $(wildcard layout/*.tcl)
+LAYOUT_GDS = $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_TCL))
 
 .PHONY: all views gds test signoff clean
 
@@ -17,17 +17,19 @@ views:
 	$(KIESA) build switches
 
 # GDS from the Magic Tcl
-gds: $(SWITCH_GDS)
+gds: $(LAYOUT_GDS)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1 </dev/null
 	@test -s $@ || { cat build/gds/$*.magic.log; echo "Magic wrote no $@"; exit 1; }
 
-# Tests and sign-off
+# Tests and sign-off, one switch run a layout style
 test: all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/switches.toml
+	signoff run signoff/switches.toml -D style=waffle
+	signoff run signoff/switches.toml -D style=asymmetric_waffle
 
 clean:
 	rm -rf build

@@ -102,3 +102,67 @@ Findings of the plan's review
      - note
      - CDAC_FIX14
      - CDAC_RUN14
+
+Cases of the second review of the plan
+--------------------------------------
+
+The second review read the plan and the specification and simulated
+nothing. Each case below held for the plan as written. None of the parts it
+concerns is built yet, so each stands as a ``kiesa:`` row of
+``signoff/pending`` with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Rule for the part
+     - Test or run
+   * - 1
+     - The carry bench measures only transitions that the late decisions
+       never touch. With top-plate sampling the transition into code 512 is
+       set by decision 1 alone, while the transitions into 511 and 513 are
+       set by decision 10. A shift of decisions 3 to 10 therefore changes
+       the widths of codes 511 and 512 without moving any transition that
+       the carry bench compares.
+     - serious
+     - The carry bench also measures the transitions just below and above
+       each carry it checks (511, 512 and 513, and so on), and holds the
+       resulting code widths to the DNL rows. Built with step 6.
+     - ``kiesa:carry_code_widths``
+   * - 2
+     - The .noise analysis needs a DC operating point that a dynamic
+       preamplifier never has, so the bench must invent a bias. A pair held
+       in saturation gives a noise bandwidth of gds/4C where a real decision
+       integrates over T = C dV/I, so the noise can read about four times
+       low.
+     - serious
+     - The noise bench injects a white trnoise current at each input pair
+       and latch device, sized from its gm during a noiseless decision with
+       a time step well below the integration time, and fits the S-curve to
+       that. Built with step 4.
+     - ``kiesa:noise_decision_injection``
+   * - 3
+     - The first comparison starts on the clock edge that opens the sampling
+       switches. SAMPLE falls at the end of cycle 3 and cycle 4 compares on
+       its high phase, so the preamplifier can fire while the boosted gate
+       still conducts and kickback reaches the input.
+     - serious
+     - SAMPLE falls at the middle of cycle 3, and the macro states a
+       minimum delay from SAMPLE low to LATCH high. About 144 ns of tracking
+       remains against the 91 ns needed at 11 ns. Built with steps 5 and 6.
+     - ``kiesa:first_decision_timing``
+   * - 4
+     - An extracted waffle switch has about half its drawn gate area. A cell
+       with d1 = 0.5 um and d5 = 0.28 um draws 2 (0.78^2 - 0.28^2) = 1.06 um2
+       of gate, while the extracted device has W/L = 2.24 at L = 0.5 um, which
+       is 0.56 um2. Channel charge, gate load and bootstrap current are
+       understated after extraction.
+     - serious
+     - A waffle switch in the converter also passes the track, fft and power
+       benches with each waffle cell modelled as W = 1.89 um and L = 0.56 um,
+       which has its effective W/L and its drawn gate area. Both runs must
+       pass. Built with step 5.
+     - ``kiesa:waffle_gate_area``. CASE4_RUN

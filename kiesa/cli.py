@@ -1,68 +1,72 @@
 """Kiesa command line"""
 
-import argparse
 import sys
 
+USAGE = """\
+usage: kiesa COMMAND [ARGUMENTS]
 
-def build(args):
-    from kiesa.switches import build_switches
+commands:
+  build switches     size the switches of design/switches.toml and write their views
+  build cdac         size the capacitor array and write its views
+  fit device         fit k' and Vt of the thick-oxide devices at every corner
+  fit mim            fit the MiM mismatch coefficient from the kit's Monte Carlo
+  size DESIGN        print the bounds on the unit capacitor and the winner
+  laplace            solve the waffle gate crossing
+  style              compare the switch styles for the rule file
+  ratios             print Kiesa's W/L beside the extractor's for every switch
+  sheet              simulate a drawn waffle gate as a resistive sheet
 
-    if args.what == "switches":
-        build_switches(args.root)
+Each command takes --help.
+"""
+
+
+def build_switches(argv):
+    import argparse
+
+    from kiesa.switches import build_switches as build
+
+    parser = argparse.ArgumentParser(prog="kiesa build switches")
+    parser.add_argument("--root", default=".", help="project root")
+    args = parser.parse_args(argv)
+    build(args.root)
     return 0
 
 
-def fit(args):
-    if args.what == "device":
-        from kiesa.fit import main as fit_device
-
-        return fit_device(args.rest)
-    from kiesa.mim import main as fit_mim
-
-    return fit_mim(args.rest)
-
-
-def size(args):
-    from kiesa.sizing import main as size_main
-
-    return size_main([args.design] + args.rest)
-
-
-def laplace(args):
-    from kiesa.laplace import main as laplace_main
-
-    return laplace_main(args.rest)
+def command(name):
+    """Return the entry point of one command."""
+    if name == ("build", "switches"):
+        return build_switches
+    if name == ("build", "cdac"):
+        from kiesa.cdac import main
+    elif name == ("fit", "device"):
+        from kiesa.fit import main
+    elif name == ("fit", "mim"):
+        from kiesa.mim import main
+    elif name == ("size",):
+        from kiesa.sizing import main
+    elif name == ("laplace",):
+        from kiesa.laplace import main
+    elif name == ("style",):
+        from kiesa.ron import main
+    elif name == ("ratios",):
+        from kiesa.extracted import main
+    elif name == ("sheet",):
+        from kiesa.sheet import main
+    else:
+        return None
+    return main
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="kiesa", description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
+    argv = list(sys.argv[1:] if argv is None else argv)
 
-    # Views
-    command = commands.add_parser("build", help="size and write the views of a library")
-    command.add_argument("what", choices=["switches"])
-    command.add_argument("--root", default=".", help="project root")
-    command.set_defaults(run=build)
-
-    # Fits
-    command = commands.add_parser("fit", help="fit device or capacitor data from ngspice")
-    command.add_argument("what", choices=["device", "mim"])
-    command.add_argument("rest", nargs=argparse.REMAINDER)
-    command.set_defaults(run=fit)
-
-    # Converter sizing
-    command = commands.add_parser("size", help="size the converter from its design file")
-    command.add_argument("design")
-    command.add_argument("rest", nargs=argparse.REMAINDER)
-    command.set_defaults(run=size)
-
-    # Waffle solver
-    command = commands.add_parser("laplace", help="solve the waffle crossing")
-    command.add_argument("rest", nargs=argparse.REMAINDER)
-    command.set_defaults(run=laplace)
-
-    args = parser.parse_args(argv)
-    return args.run(args)
+    # Two-word commands first
+    for words in (2, 1):
+        entry = command(tuple(argv[:words])) if len(argv) >= words else None
+        if entry:
+            return entry(argv[words:])
+    print(USAGE, end="", file=sys.stderr if argv and argv[0] not in ("-h", "--help") else sys.stdout)
+    return 0 if argv and argv[0] in ("-h", "--help") else 2
 
 
 if __name__ == "__main__":

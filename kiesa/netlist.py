@@ -26,3 +26,21 @@ def finger_schematic(cell, device, finger_width_um, finger_count, length_um,
                            finger_count=finger_count, length_um=f"{length_um:g}",
                            target_ohm=f"{target_ohm:g}", worst_corner=worst_corner,
                            fingers=fingers, generator=generator)
+
+
+def waffle_schematic(cell, device, style, horizontal_lines, vertical_lines, extracted,
+                     w_over_l_effective, target_ohm, worst_corner, generator):
+    """Return the SPICE schematic of a waffle switch with the extractor's W and L.
+
+    extracted is the ExtractedSize that kiesa.layout.waffle predicts, so the
+    schematic matches Magic's device within LVS's size tolerance.
+    """
+    template = ENVIRONMENT.get_template("waffle_switch.spice.j2")
+    return template.render(cell=cell, device=device, style=style,
+                           horizontal_lines=horizontal_lines, vertical_lines=vertical_lines,
+                           length_um=f"{extracted.length_nm / 1000:g}",
+                           width_um=f"{extracted.width_nm / 1000:g}",
+                           devices=extracted.devices,
+                           w_over_l_effective=f"{w_over_l_effective:.4g}",
+                           target_ohm=f"{target_ohm:g}", worst_corner=worst_corner,
+                           generator=generator)

@@ -148,3 +148,45 @@ def size_finger(required_width_nm, area_of, width_range_nm, step_nm=10):
         if best is None or area < best.area_um2:
             best = FingerSize(finger_width, count, area)
     return best
+
+
+def legal_styles(rules):
+    """Return the styles that the kit's rules allow."""
+    if rules["gate_bends"] == 0:
+        return ("finger",)
+    return STYLES
+
+
+def style_table(d1, d5, d6, ratio_b=RATIO_B):
+    """Return the cells of every style and the chosen one for a rule set."""
+    finger = finger_cell(d1, d5)
+    cells = [finger, waffle_cell(d1, d5, ratio_b), asymmetric_waffle_cell(d1, d5, d6, ratio_b)]
+    rows = [(cell.style, cell.ratio, cell.area, area_increment(cell, finger)) for cell in cells]
+    return rows, choose_style(d1, d5, d6, ratio_b)
+
+
+def main(argv):
+    """Print the style comparison of a rule file."""
+    import argparse
+
+    from kiesa.rules import read_rules
+
+    parser = argparse.ArgumentParser(prog="kiesa style", description=main.__doc__)
+    parser.add_argument("--rules", default="rules/sky130_g5v0d10v5.toml")
+    args = parser.parse_args(argv)
+    rules = read_rules(args.rules)
+    d1, d5, d6 = rules["d1"], rules["d5"], rules["d6"]
+
+    # Cells and increments
+    print(f"d1 {d1} um, d5 {d5} um, d6 {d6} um, aspect ratio d1/d5 {d1 / d5:.4f}")
+    print(f"crossover aspect ratio {crossover_aspect_ratio():.5f}")
+    rows, chosen = style_table(d1, d5, d6)
+    print(f"{'style':18} {'W/L':>8} {'area um2':>9} {'increment':>10}")
+    for style, ratio, area, increment in rows:
+        print(f"{style:18} {ratio:8.4f} {area:9.4f} {increment * 100:9.2f}%")
+    print(f"smallest area for a given Ron: {chosen}")
+    legal = legal_styles(rules)
+    if chosen not in legal:
+        print(f"the kit allows no bend in a gate ({rules.rules['gate_bends'].kit_rule}), "
+              f"so a waffle crossing is illegal and the choice is {choose_style(d1, d5, d6, styles=legal)}")
+    return 0

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from kiesa.kit import kit_root
 
-SOURCES = ("magic", "device", "sum")
+SOURCES = ("magic", "device", "sum", "flag")
 
 
 class RuleError(ValueError):
@@ -108,3 +108,9 @@ def magic_values(statements, kit_rule):
         for number in re.findall(r"(?<![\w.])(\d+)(?![\w.])", head):
             values.add(int(number) / 1000)
     return values
+
+
+def magic_flags(statements, kit_rule):
+    """Return the Magic statements that forbid a shape outright under one kit rule."""
+    return [statement for statement in statements
+            if f"({kit_rule})" in statement and statement.split()[0] == "rect_only"]

@@ -7,13 +7,16 @@ from pathlib import Path
 from kiesa.corners import switch_corners
 from kiesa.fit import read_fit
 from kiesa.layout.finger import finger_tcl, plan_finger
-from kiesa.netlist import ENVIRONMENT, finger_schematic
+from kiesa.layout.waffle import (STYLES as WAFFLE_STYLES, effective_ratio, extracted_size,
+                                 plan_waffle, size_waffle, waffle_tcl)
+from kiesa.netlist import ENVIRONMENT, finger_schematic, waffle_schematic
 from kiesa.ron import (finger_kprime, on_resistance, required_ratio, size_finger,
                        worst_corner)
 from kiesa.rules import read_rules
 
 GENERATOR = "kiesa build switches"
 DEVICES = {"nfet": "nfet_g5v0d10v5", "pfet": "pfet_g5v0d10v5"}
+STYLES = ("finger",) + WAFFLE_STYLES
 
 
 @dataclass(frozen=True)
@@ -32,6 +35,25 @@ class Switch:
     @property
     def w_over_l(self):
         return self.finger_count * self.finger_width_nm / self.length_nm
+
+
+@dataclass(frozen=True)
+class WaffleSwitch:
+    name: str
+    device: str
+    style: str
+    target_ohm: float
+    worst_corner: str
+    horizontal_lines: int
+    vertical_lines: int
+    w_over_l_effective: float
+    w_over_l_extracted: float
+    area_um2: float
+    predicted_ohm: dict
+
+    @property
+    def w_over_l(self):
+        return self.w_over_l_effective
 
 
 def switch_name(device, style, target_ohm):
@@ -56,9 +78,14 @@ def read_design(path):
     for entry in switches:
         if entry.get("device") not in DEVICES:
             raise ValueError(f"{path}: switch {entry} has no known device")
-        if entry.get("style") != "finger":
+        if entry.get("style") not in STYLES:
             raise ValueError(f"{path}: switch {entry} has style {entry.get('style')!r}, "
-                             "and only finger switches are drawn")
+                             f"not one of {STYLES}")
+        if entry["style"] in WAFFLE_STYLES:
+            lines_max = sizing.get("waffle_lines_max")
+            if isinstance(lines_max, bool) or not isinstance(lines_max, int) or lines_max < 1:
+                raise ValueError(f"{path}: [sizing] waffle_lines_max is missing or not a "
+                                 "positive whole number")
         target = entry.get("target_ohm")
         if isinstance(target, bool) or not isinstance(target, (int, float)) or target <= 0:
             raise ValueError(f"{path}: switch {entry} has no positive target_ohm")
@@ -66,6 +93,46 @@ def read_design(path):
 
 
 def size_switch(entry, sizing, rules, fit, corners):
+    """Size one switch for its target at the worst corner."""
+    if entry["style"] in WAFFLE_STYLES:
+        return size_waffle_switch(entry, sizing, rules, fit, corners)
+    return size_finger_switch(entry, sizing, rules, fit, corners)
+
+
+def size_waffle_switch(entry, sizing, rules, fit, corners):
+    """Size one waffle switch by Kiesa's (W/L)eff of the drawn array.
+
+    The waffle's channels face diffusion on both sides and touch field only
+    at the line ends, so it takes the reference finger's k' with no
+    narrow-width correction.
+    """
+    device, style = entry["device"], entry["style"]
+    device_fit = fit[DEVICES[device]]
+    goal = entry["target_ohm"] * (1 - sizing["design_margin_pct"] / 100)
+
+    # W/L needed at the weakest corner
+    corner = worst_corner(device_fit, corners)
+    need = required_ratio(device_fit, corner, goal)
+
+    # Smallest drawn area
+    def plan(horizontal, vertical):
+        return plan_waffle(rules, device, style, horizontal, vertical)
+
+    size = size_waffle(need, lambda h, v: effective_ratio(plan(h, v)),
+                       lambda h, v: plan(h, v).area_um2, sizing["waffle_lines_max"])
+
+    # Prediction at every corner
+    chosen = plan(size.horizontal_lines, size.vertical_lines)
+    predicted = {c.name: on_resistance(finger_kprime(device_fit[c.name]),
+                                       device_fit[c.name]["vt"], c.vdd, size.w_over_l)
+                 for c in corners}
+    return WaffleSwitch(switch_name(device, style, entry["target_ohm"]), device, style,
+                        float(entry["target_ohm"]), corner.name, size.horizontal_lines,
+                        size.vertical_lines, size.w_over_l,
+                        extracted_size(chosen).w_over_l, size.area_um2, predicted)
+
+
+def size_finger_switch(entry, sizing, rules, fit, corners):
     """Size one finger switch for its target at the worst corner."""
     device = entry["device"]
     device_fit = fit[DEVICES[device]]
@@ -106,8 +173,20 @@ def predictions_text(switches):
             f'style = "{switch.style}"',
             f"target_ohm = {switch.target_ohm:g}",
             f'worst_corner = "{switch.worst_corner}"',
-            f"finger_width_um = {switch.finger_width_nm / 1000:g}",
-            f"finger_count = {switch.finger_count}",
+        ]
+        if switch.style in WAFFLE_STYLES:
+            lines += [
+                f"horizontal_lines = {switch.horizontal_lines}",
+                f"vertical_lines = {switch.vertical_lines}",
+                f"w_over_l_effective = {switch.w_over_l_effective:.6g}",
+                f"w_over_l_extracted = {switch.w_over_l_extracted:.6g}",
+            ]
+        else:
+            lines += [
+                f"finger_width_um = {switch.finger_width_nm / 1000:g}",
+                f"finger_count = {switch.finger_count}",
+            ]
+        lines += [
             f"w_over_l = {switch.w_over_l:.6g}",
             f"area_um2 = {switch.area_um2:.6g}",
             f"[{switch.name}.predicted_ohm]",
@@ -115,6 +194,23 @@ def predictions_text(switches):
         lines += [f"{corner} = {value:.6g}" for corner, value in switch.predicted_ohm.items()]
         lines.append("")
     return "\n".join(lines)
+
+
+def write_waffle_views(root, rules, switch):
+    """Write the schematic and Magic Tcl of one waffle switch."""
+    plan = plan_waffle(rules, switch.device, switch.style, switch.horizontal_lines,
+                       switch.vertical_lines)
+    extracted = extracted_size(plan)
+    print(f"{switch.name}: {switch.horizontal_lines} x {switch.vertical_lines} lines, "
+          f"(W/L)eff {switch.w_over_l_effective:.1f}, extracted W/L "
+          f"{switch.w_over_l_extracted:.1f}, {switch.area_um2:.1f} um2, "
+          f"worst corner {switch.worst_corner}")
+    (root / "cells" / f"{switch.name}.spice").write_text(waffle_schematic(
+        switch.name, switch.device, switch.style, switch.horizontal_lines,
+        switch.vertical_lines, extracted, switch.w_over_l_effective, switch.target_ohm,
+        switch.worst_corner, GENERATOR))
+    (root / "layout" / f"{switch.name}.tcl").write_text(
+        waffle_tcl(rules, switch.name, plan, f"build/gds/{switch.name}.gds"))
 
 
 def build_switches(root="."):
@@ -128,10 +224,13 @@ def build_switches(root="."):
     switches = []
     for entry in entries:
         switch = size_switch(entry, sizing, rules, fit, corners)
+        switches.append(switch)
+        if switch.style in WAFFLE_STYLES:
+            write_waffle_views(root, rules, switch)
+            continue
         print(f"{switch.name}: {switch.finger_count} x {switch.finger_width_nm / 1000:g} um, "
               f"W/L {switch.w_over_l:.1f}, {switch.area_um2:.1f} um2, "
               f"worst corner {switch.worst_corner}")
-        switches.append(switch)
 
         # Schematic and layout
         plan = plan_finger(rules, switch.device, switch.finger_width_nm, switch.finger_count)
@@ -141,9 +240,12 @@ def build_switches(root="."):
         (root / "layout" / f"{switch.name}.tcl").write_text(
             finger_tcl(rules, switch.name, plan, f"build/gds/{switch.name}.gds"))
 
-    # Predictions and bench
+    # Predictions and one bench a style
     (root / "cells" / "switch_predictions.toml").write_text(predictions_text(switches))
-    bench = ENVIRONMENT.get_template("ron_bench.sp.j2").render(
-        generator=GENERATOR, switches=switches)
-    (root / "benches" / "ron.sp").write_text(bench)
+    for style in STYLES:
+        chosen = [switch for switch in switches if switch.style == style]
+        if chosen:
+            bench = ENVIRONMENT.get_template("ron_bench.sp.j2").render(
+                generator=GENERATOR, style=style, switches=chosen)
+            (root / "benches" / f"ron_{style}.sp").write_text(bench)
     return switches

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from kiesa.kit import kit_root, magic_tech
-from kiesa.rules import RuleError, magic_statements, magic_values, read_rules
+from kiesa.rules import RuleError, magic_flags, magic_statements, magic_values, read_rules
 
 ROOT = Path(__file__).resolve().parents[1]
 RULE_FILE = ROOT / "rules" / "sky130_g5v0d10v5.toml"
@@ -28,6 +28,15 @@ def test_magic_rules_match_the_kit():
             continue
         print(f"checking {rule.name} against {rule.kit_rule}")
         assert rule.value in magic_values(statements, rule.kit_rule), rule.name
+
+
+def test_flags_match_the_kit():
+    rules = read_rules(RULE_FILE)
+    statements = magic_statements(magic_tech().read_text())
+    for rule in rules.rules.values():
+        if rule.source == "flag":
+            print(f"checking {rule.name} against {rule.kit_rule}")
+            assert rule.value == 0 and magic_flags(statements, rule.kit_rule), rule.name
 
 
 def test_device_limits_match_the_kit():

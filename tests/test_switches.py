@@ -37,12 +37,16 @@ def test_targets_span_a_decade_with_a_pfet():
 
 
 def test_signoff_lists_every_switch():
+    # One sign-off run a style, with the style in the cell names
     sizing, switches = read_design(ROOT / "design" / "switches.toml")
     names = {switch_name(entry["device"], entry["style"], entry["target_ohm"])
              for entry in switches}
     config = tomllib.loads((ROOT / "signoff" / "switches.toml").read_text())
+    listed = set()
+    for style in {entry["style"] for entry in switches}:
+        listed |= {cell.replace("${style}", style) for cell in config["library"]["cells"]}
     print(f"{len(names)} switches in the design")
-    assert names == set(config["library"]["cells"])
+    assert names == listed
 
 
 def test_plan_area_against_the_written_gds():

@@ -71,6 +71,14 @@ def read_predictions(path):
     return table
 
 
+def select_style(predictions, style):
+    """Keep the switches of one layout style, refusing a style with none."""
+    chosen = {name: entry for name, entry in predictions.items() if entry.get("style") == style}
+    if not chosen:
+        raise ValueError(f"no switch of style {style!r} in the predictions")
+    return chosen
+
+
 def switch_figures(predictions, corner, folder):
     """Return (name, error_pct, target_margin_pct) of every switch at one corner."""
     figures = []
