@@ -32,6 +32,10 @@ class Device:
     def w_over_l(self):
         return self.multiplier * self.width_um / self.length_um
 
+    @property
+    def gate_area_um2(self):
+        return self.multiplier * self.width_um * self.length_um
+
 
 @dataclass(frozen=True)
 class Ratio:
@@ -41,6 +45,8 @@ class Ratio:
     predicted: float
     extracted: float
     devices: int
+    extracted_gate_um2: float = 0.0
+    drawn_gate_um2: float = 0.0
 
     @property
     def ratio(self):
@@ -197,19 +203,43 @@ def ratios(root, config, predictions, cells=(), extract=signoff_extract):
         devices = read_devices(folder / f"{name}.spice")
         style, kiesa, predicted = effective[name]
         rows.append(Ratio(name, style, kiesa, predicted,
-                          sum(device.w_over_l for device in devices), len(devices)))
+                          sum(device.w_over_l for device in devices), len(devices),
+                          sum(device.gate_area_um2 for device in devices),
+                          drawn_gate_area_um2(root / "build" / "gds" / f"{name}.gds")))
     return rows
+
+
+def drawn_gate_area_um2(gds):
+    """Area of poly over diffusion in a cell's GDS, the channel as drawn."""
+    import klayout.db as klayout
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise ExtractedError(f"no GDS at {gds}")
+    layout = klayout.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    regions = []
+    for layer, datatype in ((65, 20), (66, 20)):
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            raise ExtractedError(f"{gds} has no layer {layer}/{datatype}")
+        regions.append(klayout.Region(cell.begin_shapes_rec(index)))
+    gate = regions[0] & regions[1]
+    return gate.area() * layout.dbu ** 2
 
 
 def table_text(rows):
     """Return the ratio table."""
     header = (f"{'cell':<34} {'style':<18} {'Kiesa (W/L)eff':>14} {'predicted W/L':>13} "
-              f"{'Magic W/L':>10} {'devices':>7} {'ratio':>6}")
+              f"{'Magic W/L':>10} {'devices':>7} {'ratio':>6} {'gate um2':>9} "
+              f"{'Magic um2':>9}")
     lines = [header]
     for row in rows:
         lines.append(f"{row.cell:<34} {row.style:<18} {row.effective:>14.4g} "
                      f"{row.predicted:>13.4g} {row.extracted:>10.4g} {row.devices:>7} "
-                     f"{row.ratio:>6.3f}")
+                     f"{row.ratio:>6.3f} {row.drawn_gate_um2:>9.3f} "
+                     f"{row.extracted_gate_um2:>9.3f}")
     return "\n".join(lines)
 
 
