@@ -175,7 +175,7 @@ def signoff_extract(root, config, cells, style):
         raise ExtractedError(f"signoff extract exited with {result.returncode}:\n{tail}")
 
 
-def ratios(root, config, predictions, cells=(), extract=signoff_extract):
+def ratios(root, config, predictions, cells=(), extract=signoff_extract, gate_area=None):
     """Extract every switch and compare Magic's W/L with Kiesa's (W/L)eff."""
     root = Path(root)
     effective = read_effective(root / predictions)
@@ -205,7 +205,8 @@ def ratios(root, config, predictions, cells=(), extract=signoff_extract):
         rows.append(Ratio(name, style, kiesa, predicted,
                           sum(device.w_over_l for device in devices), len(devices),
                           sum(device.gate_area_um2 for device in devices),
-                          drawn_gate_area_um2(root / "build" / "gds" / f"{name}.gds")))
+                          (gate_area or drawn_gate_area_um2)(
+                              root / "build" / "gds" / f"{name}.gds")))
     return rows
 
 

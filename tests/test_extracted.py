@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from kiesa.extracted import ExtractedError, main, ratios, read_devices, read_effective
+from kiesa.extracted import (ExtractedError, drawn_gate_area_um2, main, ratios, read_devices,
+                             read_effective)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -69,7 +70,8 @@ def test_ratio_table_by_hand(tmp_path):
                                "sw_finger": "waffle_extracted_two_devices.spice"})
     rows = {row.cell: row for row in ratios(root, "scratch.toml",
                                             "cells/switch_predictions.toml",
-                                            extract=extract)}
+                                            extract=extract,
+                                            gate_area=lambda gds: 1.0)}
     print(f"ratios of {sorted(rows)}")
     assert rows["sw_test"].ratio == pytest.approx(0.74)
     assert rows["sw_test"].predicted == 14.8 and rows["sw_test"].devices == 2
@@ -104,3 +106,16 @@ def test_missing_predictions_fail_the_command(tmp_path, capsys):
     print("kiesa ratios on a project with no predictions")
     assert main(["--root", str(tmp_path)]) == 1
     assert "no predictions file" in capsys.readouterr().err
+
+
+def test_drawn_gate_area_against_hand_calculation():
+    # sw_nfet_finger_r400 draws 2 fingers of 4.99 um at L = 0.5 um, 4.99 um2
+    gds = ROOT / "build" / "gds" / "sw_nfet_finger_r400.gds"
+    assert gds.is_file(), f"{gds} is not built; run make first"
+    print("gate area of sw_nfet_finger_r400")
+    assert drawn_gate_area_um2(gds) == pytest.approx(4.99, rel=1e-9)
+
+
+def test_drawn_gate_area_of_a_missing_gds_fails():
+    with pytest.raises(ExtractedError, match="no GDS"):
+        drawn_gate_area_um2(CASES / "no_such_cell.gds")
