@@ -7,7 +7,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL = $(wildcard layout/*.tcl)
 LAYOUT_GDS = $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_TCL))
 
-.PHONY: all views gds test signoff clean
+.PHONY: all views gds test reports clean
 
 all: views
 	$(MAKE) gds
@@ -15,6 +15,7 @@ all: views
 # Schematics, Magic Tcl, predictions and benches
 views:
 	$(KIESA) build switches
+	$(KIESA) build cdac
 
 # GDS from the Magic Tcl
 gds: $(LAYOUT_GDS)
@@ -24,12 +25,25 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1 </dev/null
 	@test -s $@ || { cat build/gds/$*.magic.log; echo "Magic wrote no $@"; exit 1; }
 
-# Tests and sign-off, one switch run a layout style
+# Tests and sign-off, one switch run a layout style, then the converter
 test: all
+	signoff extract signoff/sar10.toml sar10_cdac
 	$(PYTHON) -m pytest -q
 	signoff run signoff/switches.toml
 	signoff run signoff/switches.toml -D style=waffle
 	signoff run signoff/switches.toml -D style=asymmetric_waffle
+	signoff run signoff/sar10.toml
 
 clean:
 	rm -rf build
+
+# Short sign-off reports for the docs
+STYLES = finger waffle asymmetric_waffle
+
+reports: all
+	@mkdir -p reports
+	set -e; for style in $(STYLES); do \
+	    { echo "# Written by make reports from: signoff run signoff/switches.toml -D style=$$style -v"; \
+	      signoff run signoff/switches.toml -D style=$$style -v; } > reports/switches-$$style.txt; \
+	done
+	{ echo "# Written by make reports from: kiesa ratios"; .venv/bin/kiesa ratios; } > reports/ratios.txt

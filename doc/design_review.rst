@@ -22,8 +22,18 @@ Findings of the plan's review
    * - 1
      - Waffle switches miss both Ron rows after extraction
      - serious
-     - WAFFLE_FIX
-     - WAFFLE_RUN
+     - Kiesa keeps its own model for the style choice, and the schematic of
+       a waffle switch carries the extractor's W and L so that LVS matches.
+       Measured on the generated cells, Magic's W/L is 0.702 to 0.781 of
+       Kiesa's (W/L)eff. The Ron items of the waffle switches are ``tool:``
+       rows of ``signoff/pending``, and a resistive-sheet model of the drawn
+       gate stands in. The kit's poly.11 forbids the gate crossings anyway,
+       so no waffle cell can be signed off in this kit and Kiesa chooses the
+       finger style.
+     - ``kiesa ratios`` (``reports/ratios.txt``), ``signoff run
+       signoff/switches.toml -D style=waffle`` and ``-D
+       style=asymmetric_waffle``, and the stand-in
+       ``tests/test_sheet.py::test_standin_for_every_generated_waffle_switch``
    * - 2
      - The quarter-width fault is not a legal device
      - serious
@@ -165,4 +175,6 @@ concerns is built yet, so each stands as a ``kiesa:`` row of
        benches with each waffle cell modelled as W = 1.89 um and L = 0.56 um,
        which has its effective W/L and its drawn gate area. Both runs must
        pass. Built with step 5.
-     - ``kiesa:waffle_gate_area``. CASE4_RUN
+     - ``kiesa:waffle_gate_area``. ``kiesa ratios`` shows the case on the
+       generated waffle switches, whose extracted gate area is 0.57 to 0.67
+       of the drawn one (``reports/ratios.txt``).

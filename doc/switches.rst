@@ -109,6 +109,96 @@ needed width, and keeps the one with the smallest drawn area. The drawn area
 is the bounding box of every layer that Magic writes, including the
 thick-oxide marker and the n-well.
 
+Waffle cells
+~~~~~~~~~~~~
+
+A waffle gate is a mesh of gate lines that cross over one diffusion. Each
+opening of the mesh holds one contact, and sources and drains alternate in
+a checkerboard. The first reference document gives the elementary cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Style
+     - (W/L) of a cell
+     - Area of a cell
+   * - finger
+     - 2 d5/d1
+     - 2 (d1 + d5) d5
+   * - waffle
+     - 4 d5/d1 + 2 (W/L)B
+     - 2 (d1 + d5)^2
+   * - asymmetric waffle
+     - 2 (d5/d1 + (d5 + d6)/d1 + (W/L)B)
+     - 2 (d1 + d5)(d1 + d5 + d6)
+
+(W/L)B is the conductance that a crossing of two gate lines adds. Kiesa
+solves it on a finite-difference grid (``kiesa laplace``) over the cross of
+one crossing and its four arms, with the arm sides held at the source and
+drain potentials and no current through the arm ends. Richardson
+extrapolation over grids of 64, 128 and 256 cells a line width gives
+(W/L)E = 1.1396821 and (W/L)B = 0.5587285. The second reference document,
+"Waffle MOS channel aspect ratio calculation with Schwarz-Christoffel
+transformation", gives 1.1396783 and 0.55871. Kiesa sizes with the
+published 0.55871.
+
+From the lambda rules of Table 2 of the first reference document, Kiesa's
+model gives the area increments of its Table 3 (-39.01 % for the waffle,
+-29.75 % for the dual-oxide waffle and -33.85 % for the asymmetric waffle)
+and the crossover aspect ratio d1/d5 = 2.26608, which sympy derives as
+1/(1 - (W/L)B). ``tests/test_ron.py`` holds these cases.
+
+Style choice
+~~~~~~~~~~~~
+
+``kiesa style`` compares the three styles for the rule file. The
+thick-oxide gate has d1/d5 = 1.79, below the crossover, so the waffle cell
+needs 7.07 % less area than the finger cell for the same on-resistance. In
+the asymmetric waffle, a metal1 line runs over each 0.5 um gate line and
+every contact pad reaches the line of its own kind above or below it. That
+routing needs no extra contact spacing here, so d6 = 0 and both waffle
+styles tie.
+
+The kit does not allow a waffle gate. Its rule poly.11 forbids any bend in
+a transistor, and each crossing of two gate lines over diffusion is such a
+bend. Magic's full rules flag every crossing, while the KLayout deck has no
+check for it. The rule file records this as ``gate_bends = 0`` with the kit
+rule poly.11, and Kiesa then chooses among the legal styles only, which
+leaves the finger.
+
+Both deck checks accept 45-degree metal1 (Magic's ``angles allm1 45`` and
+the KLayout deck's x.3a), so the symmetric waffle with diagonal source and
+drain metal would be drawable if the gate were legal.
+
+Waffle switches
+~~~~~~~~~~~~~~~
+
+Kiesa still draws waffle and asymmetric waffle switches for the same targets
+as the finger switches, so that the study runs through extraction. They are
+sized by Kiesa's (W/L)eff of the drawn array, which counts each inner arm
+as d5/d1, each edge arm as its edge margin over d1 and each crossing as
+(W/L)B.
+
+Magic extracts a waffle gate as one device whose W is the sum of the arm
+lengths and whose L is the line width, so the crossings add nothing. The
+schematic of a waffle switch carries that W and L, and LVS matches sizes.
+``kiesa ratios`` extracts every switch and prints Kiesa's (W/L)eff beside
+Magic's W/L, and the drawn gate area beside the extracted one.
+
+RATIOS_TABLE
+
+Because of this, the extracted waffle switches miss both Ron rows, and
+``signoff/pending`` holds those items as ``tool:`` rows with the measured
+ratio. A second simulation stands in for them. ``kiesa sheet`` meshes the
+drawn gate into a resistive sheet whose resistance per square is
+1/(k' (VDD - Vt)) at each corner, with every opening held at its terminal's
+potential, and solves it in ngspice. For every generated waffle switch the
+sheet model agrees with Kiesa's prediction within 0.74 % at all three
+corners (``tests/test_sheet.py``). The drawn waffle switches are 5 % to 30 %
+larger than the finger switches for the same target, because the poly
+frame, the buses and the edge openings cost more than the 7 % that the
+elementary cell saves.
+
 Use
 ---
 
