@@ -40,32 +40,39 @@ Findings of the plan's review
      - Not built yet. The bootstrapped switch comes with step 5 of the order
        of work (the bootstrapped switch with its track bench). Its sizing
        must keep the switch at least 1.68 um wide.
-     - None yet. The row stays under ``sar10:*`` in ``signoff/pending``.
+     - None yet. The rows stand in ``signoff/pending``.
    * - 3
      - The unbalanced comparator never reaches the simulated netlist
      - serious
      - Not built yet. The comparator comes with step 4 (the comparator with
        its noise and offset benches). Its fault will patch the design file
        and rebuild every view.
-     - None yet, under ``sar10:*``.
+     - None yet. The rows stand in ``signoff/pending``.
    * - 4
      - Capacitor weights read from the netlist carry no mismatch
      - serious
-     - CDAC_FIX4
-     - CDAC_RUN4
+     - Fixed as the plan says. The bench ``linearity_mc`` measures each
+       group's weight on the extracted array with the kit's mismatch drawn
+       by ngspice for the sample's seed, 40 samples at ss_2v5_125c.
+     - ``tests/test_linearity_bench.py::test_msb_spread_over_forty_seeds_matches_the_fit``
+       runs the deck on the extracted array for seeds 1 to 40. Two seeds
+       give different weights, and the MSB group's ratio to the rest of its
+       side spreads by 0.0257 % against 0.0290 % from the fitted
+       coefficient.
    * - 5
      - The last decisions are taken near VDD
      - minor
      - Not built yet (step 4). The noise and offset benches will run at VDD/2
        and at the last decision's common mode.
-     - None yet, under ``sar10:*``.
+     - None yet. The rows stand in ``signoff/pending``.
    * - 6
      - Wildcard pending rows hide regressions
      - serious
-     - Fixed for the switch library. The row ``switches:*`` was removed as
-       soon as the first sign-off run of the switches passed, so every met
-       item now fails CI when it is missed. ``kiesa:*`` was replaced by one
-       row for each known miss of Kiesa's own cases.
+     - Fixed. The row ``switches:*`` was removed as soon as the first
+       sign-off run of the switches passed, ``sar10:*`` was replaced by one
+       row for each specification row still open once the array's rows
+       passed, and ``kiesa:*`` by one row for each known miss of Kiesa's
+       own cases. Every met item now fails CI when it is missed.
      - The fault ``switch_undersized`` of ``signoff/switches.toml`` sizes
        every switch 20 % above its target. ``signoff run
        signoff/switches.toml`` catches it in ``spec:ron_target``.
@@ -74,44 +81,56 @@ Findings of the plan's review
      - serious
      - Not built yet (step 5, with the bootstrapped switch and its
        discharge cascode).
-     - None yet, under ``sar10:*``.
+     - None yet. The rows stand in ``signoff/pending``.
    * - 8
      - ENOB is judged without noise
      - serious
      - Not built yet (step 6, the whole converter with its fft bench).
-     - None yet, under ``sar10:*``.
+     - None yet. The rows stand in ``signoff/pending``.
    * - 9
      - The DNL budget leaves out offset against common mode
      - serious
      - Partly built. The behavioural SAR loop takes one comparator offset a
        decision. Until the comparator exists (step 4) the offsets are zero,
        and that gap is a ``kiesa:`` row of ``signoff/pending``.
-     - CDAC_RUN9
+     - ``tests/test_sar.py`` feeds the loop one offset a decision. No run
+       with real offsets exists yet.
    * - 10
      - Array settling leaves no time for the logic
      - serious
      - Not built yet (step 6, drivers and the bridge timing).
-     - None yet, under ``sar10:*``.
+     - None yet. The rows stand in ``signoff/pending``.
    * - 11
      - CI time is budgeted on 8 cores
      - serious
      - ``.ci/run`` was timed under ``taskset -c 0,1``.
-     - CI_TIME
+     - ``bash .ci/run`` on a clean clone under ``taskset -c 0,1`` took
+       210 s before the mismatch-spread test was added.
    * - 12
      - A full-scale tone of plus and minus VDD cannot be converted
      - minor
-     - Not built yet (step 6, fft bench at -0.5 dB of the measured range).
-     - None yet, under ``sar10:*``.
+     - Partly built. The linearity bench takes its LSB from the measured
+       weights, which include the top-plate parasitic, so the measured
+       range is known. The fft bench at -0.5 dB of that range comes with
+       step 6.
+     - The post script of ``linearity`` prints the measured LSB, 4.847 mV
+       at ss_2v5_125c against VDD/512 = 4.883 mV (``signoff run
+       signoff/sar10.toml``). The fft row stands as
+       ``sar10:spec:enob``.
    * - 13
      - Track settling counted one side
      - minor
      - Not built yet (step 5, track bench).
-     - None yet, under ``sar10:*``.
+     - None yet. The rows stand in ``signoff/pending``.
    * - 14
      - The missing MSB unit sits exactly on the DNL limit
      - note
-     - CDAC_FIX14
-     - CDAC_RUN14
+     - The fault ``cdac_missing_msb_unit`` is assigned to
+       ``spec:dnl_yield``. Without mismatch the missing unit gives DNL
+       -0.501 LSB at the major carry, just past the limit, by hand and by
+       the loop.
+     - ``signoff run signoff/sar10.toml`` (faults check) and
+       ``tests/test_sar.py``
 
 Cases of the second review of the plan
 --------------------------------------

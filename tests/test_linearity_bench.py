@@ -283,3 +283,51 @@ def test_deck_on_a_schematic_array(tmp_path):
     assert max(abs(values[name]) for name in ("dnl_max_lsb", "dnl_min_lsb",
                                               "inl_max_lsb", "inl_min_lsb")) < 1e-3
     assert values["dnl_pass"] == 1
+
+
+# Mismatch on the extracted array
+
+SEEDS = range(1, 41)
+
+
+def run_seed(folder, netlist, seed):
+    """Run the linearity deck on the extracted array at ss 2.5 V 125 C with one mismatch seed."""
+    folder.mkdir(parents=True)
+    body = DECK.read_text().split("\n", 1)[1]
+    deck = "\n".join([f"linearity bench, mismatch seed {seed}", *kit_section("ss_mm"),
+                      f".option seed={seed}", ".temp 125", ".param vdd=2.5",
+                      f".include {netlist}", body])
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout[-2000:]
+    return group_weights(read_plates(folder / "linearity_plates.txt"), 2.5)
+
+
+def test_msb_spread_over_forty_seeds_matches_the_fit(tmp_path):
+    # The MSB weight is C8 / (C8 + R), where R holds the other 256 units of
+    # the side. C8 / R spreads by sqrt(2) sigma_unit / 16 for 256 units each.
+    import tomllib
+
+    netlist = ROOT / "build" / "extracted" / "sar10_cdac.spice"
+    assert netlist.is_file(), f"{netlist} is not extracted; run make test first"
+    fit = tomllib.loads((ROOT / "data" / "mim_fit.toml").read_text())
+    side = 1.265 + fit["edge_growth_um"]
+    expected = fit["coefficient_um"] / side * numpy.sqrt(2) / 16
+
+    ratios = []
+    first = None
+    for seed in SEEDS:
+        weights = run_seed(tmp_path / f"seed{seed}", netlist, seed)
+        if seed == 1:
+            first = weights
+        if seed == 2:
+            print("two seeds give different weights")
+            assert weights.p != first.p and weights.n != first.n
+        for msb in (weights.p[0], weights.n[0]):
+            ratios.append(msb / (1 - msb))
+    spread = numpy.std(ratios, ddof=1) / numpy.mean(ratios)
+    print(f"C8/R spreads by {spread * 100:.4f} % over {len(SEEDS)} seeds, "
+          f"{expected * 100:.4f} % from the fit")
+    assert expected / 2 <= spread <= expected * 2
