@@ -44,6 +44,12 @@ reports: all
 	@mkdir -p reports
 	set -e; for style in $(STYLES); do \
 	    { echo "# Written by make reports from: signoff run signoff/switches.toml -D style=$$style -v"; \
-	      signoff run signoff/switches.toml -D style=$$style -v; } > reports/switches-$$style.txt; \
+	      signoff run signoff/switches.toml -D style=$$style -v; \
+	      for corner in build/signoff/switches-$$style/spec/ron/*/; do cat $$corner/post.log; done; \
+	    } > reports/switches-$$style.txt; \
 	done
+	{ echo "# Written by make reports from: signoff run signoff/sar10.toml -v"; \
+	  signoff run signoff/sar10.toml -v; \
+	  for corner in build/signoff/sar10/spec/linearity/*/; do echo "* $$corner"; cat $$corner/post.log; done; \
+	} > reports/sar10.txt
 	{ echo "# Written by make reports from: kiesa ratios"; .venv/bin/kiesa ratios; } > reports/ratios.txt

@@ -115,7 +115,45 @@ Results
 The figures below come from ``signoff run signoff/sar10.toml`` as recorded
 in ``reports/sar10.txt``.
 
-SAR10_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_2v5_125c
+     - tt_3v3_27c
+     - ff_3v6_m40c
+     - Limit
+   * - ``linearity.dnl_max_lsb``
+     - 0.012
+     - 0.015
+     - 0.019
+     - at most 0.5
+   * - ``linearity.dnl_min_lsb``
+     - -0.098
+     - -0.123
+     - -0.156
+     - at least -0.5
+   * - ``linearity.inl_max_lsb``
+     - 0.109
+     - 0.137
+     - 0.174
+     - at most 1.0
+   * - ``linearity.inl_min_lsb``
+     - -0.109
+     - -0.137
+     - -0.174
+     - at least -1.0
+   * - ``linearity_mc.dnl_pass``, mean of 40 samples
+     - 1
+     -
+     -
+     - at least 0.95
+
+The array is 94.39 um by 92.13 um, 8696.2 um2, with 636.35 fF of extracted
+wiring. It passes DRC in both decks and LVS, where the 132 ring dummies,
+whose plates are both on VSS, are dropped. The negative DNL comes from the
+small groups, whose share of the strip and trunk wiring is larger than
+their share of units, so they weigh slightly more than binary.
 
 The array loads its top plates with more wiring than the unit size
 allowed. Kiesa's test of the extracted array measures 0.263 fF a unit (6.6 %

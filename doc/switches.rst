@@ -185,7 +185,47 @@ schematic of a waffle switch carries that W and L, and LVS matches sizes.
 ``kiesa ratios`` extracts every switch and prints Kiesa's (W/L)eff beside
 Magic's W/L, and the drawn gate area beside the extracted one.
 
-RATIOS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Switch (both waffle styles)
+     - Gate lines, horizontal by vertical
+     - Kiesa's (W/L)eff
+     - Magic's W/L
+     - Ratio
+     - Drawn gate
+     - Extracted gate
+   * - nfet, 100 ohm
+     - 11 x 4
+     - 82.56
+     - 57.98
+     - 0.702
+     - 25.50 um2
+     - 14.50 um2
+   * - nfet, 400 ohm
+     - 5 x 2
+     - 20.85
+     - 15.26
+     - 0.732
+     - 6.32 um2
+     - 3.82 um2
+   * - nfet, 2000 ohm
+     - 2 x 1
+     - 5.097
+     - 3.98
+     - 0.781
+     - 1.50 um2
+     - 1.00 um2
+   * - pfet, 1000 ohm
+     - 7 x 2
+     - 28.72
+     - 20.90
+     - 0.728
+     - 8.73 um2
+     - 5.23 um2
+
+The figures come from ``kiesa ratios`` as recorded in ``reports/ratios.txt``.
+The finger switches extract at a ratio of 1.000.
 
 Because of this, the extracted waffle switches miss both Ron rows, and
 ``signoff/pending`` holds those items as ``tool:`` rows with the measured
@@ -259,7 +299,45 @@ Results
 The figures below come from ``signoff run signoff/switches.toml`` as recorded
 in ``reports/switches_signoff.txt``.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers
+     - Area
+     - Ron at ss_2v5_125c, predicted and simulated
+     - Largest error, three corners
+     - Margin at ss_2v5_125c
+   * - ``sw_nfet_finger_r100``
+     - 5 x 7.86 um
+     - 42.34 um2
+     - 94.93 ohm, 96.38 ohm
+     - 1.50 %
+     - 3.62 %
+   * - ``sw_nfet_finger_r400``
+     - 2 x 4.99 um
+     - 14.24 um2
+     - 379.8 ohm, 385.8 ohm
+     - 1.54 %
+     - 3.56 %
+   * - ``sw_nfet_finger_r2000``
+     - 1 x 2.08 um
+     - 5.05 um2
+     - 1896 ohm, 1924 ohm
+     - 1.47 %
+     - 3.78 %
+   * - ``sw_pfet_finger_r1000``
+     - 3 x 4.19 um
+     - 18.95 um2
+     - 949.9 ohm, 959.7 ohm
+     - 1.01 %
+     - 4.03 %
+
+The finger switches pass DRC in both decks, LVS and both Ron rows at all
+three corners, and the run ends in ``SIGNOFF PASS``. Two faults prove the
+checks. ``ratio_b_055`` sets (W/L)B to 0.55, and the area-increment test
+fails. ``switch_undersized`` sizes every switch 20 % above its target, and
+``spec:ron_target`` fails.
 
 Wiring resistance
 ~~~~~~~~~~~~~~~~~
