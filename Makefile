@@ -25,14 +25,9 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1 </dev/null
 	@test -s $@ || { cat build/gds/$*.magic.log; echo "Magic wrote no $@"; exit 1; }
 
-# Tests and sign-off, one switch run a layout style, then the converter
-test: all
-	signoff extract signoff/sar10.toml sar10_cdac
-	$(PYTHON) -m pytest -q
-	signoff run signoff/switches.toml
-	signoff run signoff/switches.toml -D style=waffle
-	signoff run signoff/switches.toml -D style=asymmetric_waffle
-	signoff run signoff/sar10.toml
+# Tests and sign-off
+test:
+	bash .ci/run
 
 clean:
 	rm -rf build

@@ -250,6 +250,11 @@ then run
    kiesa build switches
    make gds
    signoff run signoff/switches.toml
+   signoff run signoff/switches.toml -D style=waffle
+   signoff run signoff/switches.toml -D style=asymmetric_waffle
+
+Each sign-off run takes the switches of one style. The first takes the
+finger switches, which is the default of the variable ``style``.
 
 ``kiesa build switches`` writes these files, each with a first line that
 names it as generated.
@@ -260,13 +265,14 @@ names it as generated.
    * - File
      - Contents
    * - ``cells/CELL.spice``
-     - schematic, one device instance a finger
+     - schematic, one device instance a finger, or for a waffle switch one
+       device with the W and L that Magic extracts
    * - ``layout/CELL.tcl``
      - Magic Tcl that draws the cell and writes ``build/gds/CELL.gds``
    * - ``cells/switch_predictions.toml``
      - size, area and predicted Ron of every switch at every corner
-   * - ``benches/ron.sp``
-     - the ron bench
+   * - ``benches/ron_STYLE.sp``
+     - the ron bench of the switches of one style
 
 A cell is named for what it is. ``sw_nfet_finger_r400`` is an nfet finger
 switch for 400 ohm.
@@ -274,8 +280,9 @@ switch for 400 ohm.
 The ron bench
 ~~~~~~~~~~~~~
 
-The ron bench sweeps VDS of every switch from 0 to 20 mV with its gate at the
-rail, on the extracted netlist. Its post script, ``benches/ron.py``, takes the
+The ron bench sweeps VDS of every switch of its style from 0 to 20 mV with
+its gate at the rail, on the extracted netlist. Its post script,
+``benches/ron.py``, takes the
 resistance as the inverse slope of the sweep and prints two figures for each
 switch.
 
@@ -297,7 +304,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/switches.toml`` as recorded
-in ``reports/switches_signoff.txt``.
+in ``reports/switches-finger.txt``.
 
 .. list-table::
    :header-rows: 1

@@ -9,11 +9,11 @@ On a fresh machine, run one of these from the project's root. Each installs what
 | Command | What it does |
 |---|---|
 | `bash .ci/setup make` | sizes every cell and writes its schematic, Magic Tcl, predictions and bench, then draws each GDS in `build/gds` |
-| `bash .ci/setup make test` | the above, then the tests (pytest) and `signoff run signoff/switches.toml` |
+| `bash .ci/run` | the above, then the tests (pytest), every sign-off run and a check that the committed views equal the built ones, and it prints `signoff/pending` |
 
-CI runs `bash .ci/run`, which runs the second command and prints `signoff/pending`.
+CI runs the second command. `make test` runs it too.
 
-The Python dependencies are numpy, scipy, sympy, optuna, spicelib, jinja2 and matplotlib, with pytest for the tests. Every one is served by PyPI, so none is replaced.
+The Python dependencies are numpy, scipy, sympy, optuna, spicelib, jinja2 and matplotlib, with pytest and the klayout module for the tests. Every one is served by PyPI, so none is replaced.
 
 ## Tools the project needs
 
@@ -25,10 +25,21 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 
 | Command | Job |
 |---|---|
-| `kiesa build switches` | sizes the switches of `design/switches.toml` and writes `cells/`, `layout/`, `cells/switch_predictions.toml` and `benches/ron.sp` |
+| `kiesa build switches` | sizes the switches of `design/switches.toml` and writes `cells/`, `layout/`, `cells/switch_predictions.toml` and one ron bench a style |
+| `kiesa build cdac` | writes the schematic and Magic Tcl of the capacitor array `sar10_cdac` |
 | `kiesa fit device` | fits k' and Vt of both thick-oxide devices at the three corners and writes `data/device_fit.toml` |
 | `kiesa fit mim` | fits the MiM mismatch coefficient from the kit's Monte Carlo and writes `data/mim_fit.toml` |
 | `kiesa size design/sar10.toml` | prints each bound on the unit capacitor and which one wins |
 | `kiesa laplace` | solves the waffle gate crossing and prints (W/L)E and (W/L)B |
+| `kiesa style` | compares the finger, waffle and asymmetric waffle cells for the rule file and picks a style |
+| `kiesa ratios` | extracts every switch and prints Kiesa's W/L beside Magic's |
+| `kiesa sheet` | simulates a drawn waffle gate as a resistive sheet in ngspice |
+| `make reports` | writes the short sign-off reports in `reports/` that the guides quote |
 
-The user guide is in `doc/`.
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/switches.rst` | the switch library: cells, device fit, sizing, the waffle study and results |
+| `doc/converter.rst` | the converter so far: unit capacitor, capacitor array and linearity benches |
+| `doc/design_review.rst` | every finding of the plan's reviews with its fix and the test or run that covers it |
