@@ -140,3 +140,11 @@ def test_size_finger_with_a_width_dependent_need():
     best = size_finger(need, lambda finger, count: count * 1.0, (2000, 10000), step_nm=1000)
     assert best.finger_count * best.finger_width_nm >= need(best.finger_width_nm)
     assert best.finger_count == 2
+
+
+def test_legal_styles_follow_the_bend_rule():
+    from kiesa.ron import legal_styles
+
+    print("styles with and without bends allowed in a gate")
+    assert legal_styles({"gate_bends": 0}) == ("finger",)
+    assert legal_styles({"gate_bends": 1}) == ("finger", "waffle", "asymmetric_waffle")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from kiesa.layout.magic import MagicScript
+from kiesa.layout.magic import MagicScript, Outline
 
 GENERATOR = "kiesa build switches (kiesa/layout/finger.py)"
 
@@ -24,7 +24,7 @@ NPC_MARGIN_NM = 100
 
 
 @dataclass(frozen=True)
-class FingerPlan:
+class FingerPlan(Outline):
     """Placement of a finger switch, in nanometres."""
     device: str
     finger_width: int
@@ -37,19 +37,6 @@ class FingerPlan:
     top: int
     left: int
     right: int
-
-    @property
-    def width_nm(self):
-        return self.right - self.left
-
-    @property
-    def height_nm(self):
-        return self.top - self.bottom
-
-    @property
-    def area_um2(self):
-        """Area of the bounding box of every layer in the written GDS."""
-        return self.width_nm * self.height_nm / 1e6
 
     def strip_left(self, index):
         """Left edge of diffusion strip index."""

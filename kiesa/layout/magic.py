@@ -6,6 +6,23 @@ def um(value_nm):
     return f"{value_nm / 1000:.3f}um"
 
 
+class Outline:
+    """Bounding box of a planned cell, from its left, right, bottom and top in nm."""
+
+    @property
+    def width_nm(self):
+        return self.right - self.left
+
+    @property
+    def height_nm(self):
+        return self.top - self.bottom
+
+    @property
+    def area_um2(self):
+        """Area of the bounding box of every layer in the written GDS."""
+        return self.width_nm * self.height_nm / 1e6
+
+
 class MagicScript:
     """Collects the painting of one cell as Magic Tcl."""
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from kiesa.layout.finger import HVI_MARGIN_NM, NPC_MARGIN_NM
-from kiesa.layout.magic import MagicScript, um
+from kiesa.layout.magic import MagicScript, Outline, um
 from kiesa.ron import RATIO_B
 
 GENERATOR = "kiesa build switches (kiesa/layout/waffle.py)"
@@ -29,7 +29,7 @@ GATE_TAP_GAP_NM = 300
 
 
 @dataclass(frozen=True)
-class WafflePlan:
+class WafflePlan(Outline):
     """Placement of a waffle switch, in nanometres, diffusion corner at the origin."""
     device: str
     style: str
@@ -63,19 +63,6 @@ class WafflePlan:
     def diffusion_height(self):
         return 2 * self.margin + self.horizontal_lines * self.length \
             + (self.horizontal_lines - 1) * self.space_y
-
-    @property
-    def width_nm(self):
-        return self.right - self.left
-
-    @property
-    def height_nm(self):
-        return self.top - self.bottom
-
-    @property
-    def area_um2(self):
-        """Area of the bounding box of every layer in the written GDS."""
-        return self.width_nm * self.height_nm / 1e6
 
     def vertical_line_left(self, index):
         return self.margin + index * (self.length + self.space_x)
