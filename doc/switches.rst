@@ -28,7 +28,8 @@ Ports
 ~~~~~
 
 Every switch cell has the same four ports, each labelled on metal in the top
-cell.
+cell. The layers below are those of the finger cell. The waffle cells label
+all four on metal1.
 
 .. list-table::
    :header-rows: 1
