@@ -33,7 +33,7 @@ clean:
 	rm -rf build
 
 # Short sign-off reports for the docs
-STYLES = finger waffle asymmetric_waffle
+STYLES = finger waffle asymmetric_waffle cut_waffle
 
 reports: all
 	@mkdir -p reports

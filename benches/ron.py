@@ -16,7 +16,7 @@ predictions = select_style(read_predictions("cells/switch_predictions.toml"), sy
 
 # Print one figure of each kind a switch
 for name, simulated, error, margin in switch_figures(predictions, corner, folder):
-    print(f"* {name} at {corner}: simulated {simulated:.4g} ohm, "
+    print(f"* {name} at {corner}: simulated {simulated:.4g} ohm at VDS = 0, "
           f"predicted {predictions[name]['predicted_ohm'][corner]:.4g} ohm")
     print(f"error_pct = {error:.4f}")
     print(f"target_margin_pct = {margin:.4f}")

@@ -11,6 +11,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typical"
 
 
 def read_corners(limits_file):
@@ -23,7 +24,8 @@ def read_corners(limits_file):
     for entry in table.get("corner", []):
         try:
             corners.append(Corner(str(entry["name"]), str(entry["process"]),
-                                  float(entry["vdd"]), float(entry["temp"])))
+                                  float(entry["vdd"]), float(entry["temp"]),
+                                  str(entry.get("res", "typical"))))
         except (KeyError, TypeError, ValueError) as error:
             raise ValueError(f"{path}: corner entry {entry} is incomplete: {error}")
     if not corners:

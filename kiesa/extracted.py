@@ -150,7 +150,7 @@ def read_effective(path):
         style = entry.get("style")
         if style == "finger":
             keys = ("w_over_l", "w_over_l")
-        elif style in ("waffle", "asymmetric_waffle"):
+        elif style in ("waffle", "asymmetric_waffle", "cut_waffle"):
             keys = ("w_over_l_effective", "w_over_l_extracted")
         else:
             raise ExtractedError(f"{path}: switch {cell} has style {style!r}")

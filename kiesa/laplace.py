@@ -27,6 +27,10 @@ EXPONENTS = (4.0 / 3.0, 2.0)
 DEFAULT_GRIDS = (64, 128, 256)
 DEFAULT_ARM_LENGTH = 1.0
 
+# Grids of the cut crossing, 5 nm cells on a 0.5 um line at the finest, so
+# that the kit's half opening and poly.4 cut are whole cells
+CUT_GRIDS = (100, 200, 400)
+
 # Relative mismatch of current in and current out that fails a solve
 BALANCE_TOLERANCE = 1e-9
 
@@ -162,6 +166,17 @@ def _check_arm(arm_length, cells_per_length):
     return arm_cells
 
 
+@dataclass(frozen=True)
+class CutRatios:
+    arm_length: float
+    cut: float
+    grids: tuple[int, ...]
+    conductances: tuple[float, ...]
+    ratio_arm: float
+    ratio_e: float
+    ratio_b: float
+
+
 def solve_element(cells_per_length: int, arm_length: float = DEFAULT_ARM_LENGTH) -> float:
     """Return the source-to-drain conductance in squares of one gate crossing.
 
@@ -190,6 +205,46 @@ def solve_element(cells_per_length: int, arm_length: float = DEFAULT_ARM_LENGTH)
     held = np.full((span + 1, span + 1), np.nan)
     held[((node_x == half) & (node_y >= half)) | ((node_y == half) & (node_x >= half))] = 1.0
     held[(node_x == 0) | (node_y == 0)] = 0.0
+    return sheet_conductance(inside, held)
+
+
+def solve_cut_element(cells_per_length: int, arm_length: float = DEFAULT_ARM_LENGTH,
+                      cut: float = 0.0) -> float:
+    """Return the source-to-drain conductance in squares of one cut gate crossing.
+
+    The cross is that of solve_element, with the diffusion cut away under the
+    central square and for cut beyond it on every side. Each arm then ends at
+    the cut, where no current crosses its end, and the crossing carries none.
+    """
+    cells_per_length = _check_grid(cells_per_length)
+    arm_cells = _check_arm(arm_length, cells_per_length)
+
+    # Check the cut against the arm
+    try:
+        cut_length = float(cut)
+    except (TypeError, ValueError):
+        raise ValueError(f"cut must be a number, got {cut!r}") from None
+    if not math.isfinite(cut_length) or cut_length < 0.0:
+        raise ValueError(f"cut must be zero or positive, got {cut!r}")
+    cut_cells = _whole_cells(cut_length, cells_per_length, "cut")
+    if arm_cells - cut_cells < 1:
+        raise ValueError(f"cut {cut_length} leaves no arm of {arm_length} at "
+                         f"{cells_per_length} cells per length")
+
+    # Reduce the cross to one quadrant, as in solve_element
+    half = cells_per_length // 2
+    span = half + arm_cells
+    edge = half + cut_cells
+
+    # Mark the two arm pieces that stay beyond the cut
+    cell_x, cell_y = np.meshgrid(np.arange(span), np.arange(span), indexing="ij")
+    inside = ((cell_x < half) & (cell_y >= edge)) | ((cell_y < half) & (cell_x >= edge))
+
+    # Tie the opening edges to 1 and the centre lines to 0
+    node_x, node_y = np.meshgrid(np.arange(span + 1), np.arange(span + 1), indexing="ij")
+    held = np.full((span + 1, span + 1), np.nan)
+    held[((node_x == half) & (node_y >= edge)) | ((node_y == half) & (node_x >= edge))] = 1.0
+    held[((node_x == 0) & (node_y >= edge)) | ((node_y == 0) & (node_x >= edge))] = 0.0
     return sheet_conductance(inside, held)
 
 
@@ -238,19 +293,70 @@ def waffle_ratios(grids=DEFAULT_GRIDS, arm_length: float = DEFAULT_ARM_LENGTH) -
                         ratio_e=ratio_e, ratio_b=4.0 * (ratio_e - ratio_a))
 
 
+def cut_waffle_ratios(grids=CUT_GRIDS, arm_length: float = DEFAULT_ARM_LENGTH,
+                      cut: float = 0.0) -> CutRatios:
+    """Return (W/L)E and (W/L)B of the cut crossing, extrapolated as in waffle_ratios.
+
+    Each arm piece beyond the cut is a plain rectangle of (arm_length - cut)
+    squares, which is ratio_arm. A drawn arm between two crossings is two
+    such pieces, (d5 - 2 cut)/d1, and (W/L)B = 4 ((W/L)E - ratio_arm) is what
+    the crossing adds.
+    """
+    grids = tuple(grids)
+    if not grids:
+        raise ValueError("no grid given")
+    conductances = tuple(solve_cut_element(cells, arm_length, cut) for cells in grids)
+    ratio_arm = float(arm_length) - float(cut)
+    ratio_e = richardson(grids, conductances) / 4.0
+    return CutRatios(arm_length=float(arm_length), cut=float(cut), grids=grids,
+                     conductances=conductances, ratio_arm=ratio_arm, ratio_e=ratio_e,
+                     ratio_b=4.0 * (ratio_e - ratio_arm))
+
+
+def print_cut(result):
+    """Print the grid table and the ratios of the cut crossing."""
+    print(f"arm length {result.arm_length:g} line widths, diffusion cut {result.cut:g} "
+          "line widths beyond the crossing")
+    print(f"{'cells':>6} {'conductance':>13} {'(W/L)E':>11} {'(W/L)B':>11}")
+    for cells, conductance in zip(result.grids, result.conductances):
+        ratio_e = conductance / 4.0
+        print(f"{cells:>6d} {conductance:>13.8f} {ratio_e:>11.8f} "
+              f"{4.0 * (ratio_e - result.ratio_arm):>11.3e}")
+    print(f"{'limit':>6} {4.0 * result.ratio_e:>13.8f} {result.ratio_e:>11.8f} "
+          f"{result.ratio_b:>11.3e}")
+    print(f"plain arm piece {result.ratio_arm:.8f}, drawn arm between two crossings "
+          f"{2.0 * result.ratio_e:.8f} against {2.0 * result.ratio_arm:.8f}")
+
+
 def main(argv: list[str]) -> int:
     """Print the grid table and the extrapolated ratios of the waffle crossing."""
     parser = argparse.ArgumentParser(prog="kiesa laplace",
                                      description="Effective W/L of the waffle gate crossing")
-    parser.add_argument("--grids", type=int, nargs="+", default=list(DEFAULT_GRIDS),
-                        help="cells per line width, one solve each")
+    parser.add_argument("--grids", type=int, nargs="+",
+                        help="cells per line width, one solve each (default "
+                             f"{' '.join(map(str, DEFAULT_GRIDS))}, or "
+                             f"{' '.join(map(str, CUT_GRIDS))} with --cut)")
     parser.add_argument("--arm-length", type=float, default=DEFAULT_ARM_LENGTH,
                         help="arm length beyond the central square, in line widths")
+    parser.add_argument("--cut", type=float,
+                        help="solve the cut crossing, its diffusion cut away this far "
+                             "beyond the central square, in line widths")
     arguments = parser.parse_args(argv)
+
+    # Solve the cut crossing
+    if arguments.cut is not None:
+        try:
+            result = cut_waffle_ratios(arguments.grids or CUT_GRIDS, arguments.arm_length,
+                                       arguments.cut)
+        except (ValueError, RuntimeError) as error:
+            print(f"kiesa laplace: {error}", file=sys.stderr)
+            return 2
+        print_cut(result)
+        return 0
 
     # Solve and extrapolate
     try:
-        result = waffle_ratios(arguments.grids, arguments.arm_length)
+        result = waffle_ratios(arguments.grids or DEFAULT_GRIDS, arguments.arm_length)
     except (ValueError, RuntimeError) as error:
         print(f"kiesa laplace: {error}", file=sys.stderr)
         return 2

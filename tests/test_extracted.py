@@ -109,11 +109,11 @@ def test_missing_predictions_fail_the_command(tmp_path, capsys):
 
 
 def test_drawn_gate_area_against_hand_calculation():
-    # sw_nfet_finger_r400 draws 2 fingers of 4.99 um at L = 0.5 um, 4.99 um2
+    # sw_nfet_finger_r400 draws 2 fingers of 5.45 um at L = 0.5 um, 5.45 um2
     gds = ROOT / "build" / "gds" / "sw_nfet_finger_r400.gds"
     assert gds.is_file(), f"{gds} is not built; run make first"
     print("gate area of sw_nfet_finger_r400")
-    assert drawn_gate_area_um2(gds) == pytest.approx(4.99, rel=1e-9)
+    assert drawn_gate_area_um2(gds) == pytest.approx(5.45, rel=1e-9)
 
 
 def test_drawn_gate_area_of_a_missing_gds_fails():

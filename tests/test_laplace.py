@@ -219,8 +219,104 @@ def test_command_rejects_garbled_argument():
         laplace.main(["--grids", "sixteen"])
 
 
+def shifted_solver(imbalance):
+    """Return a linear solver whose strip currents differ by a set share.
+
+    On a strip two cells long the free nodes sit at 1/2. Shifting them by d
+    gives currents w (1/2 - d) in and w (1/2 + d) out, whose difference is
+    4 d / (1 - 2 d) of the current in.
+    """
+    shift = imbalance / (4.0 + 2.0 * imbalance)
+    solve = laplace.spsolve
+    return lambda matrix, right: solve(matrix, right) + shift
+
+
+@pytest.mark.parametrize("imbalance, balanced", [(0.8e-9, True), (1.2e-9, False)])
+def test_balance_just_inside_and_just_past_tolerance(monkeypatch, imbalance, balanced):
+    # The tolerance is 1e-9 of the current in
+    print(f"strip solve with currents that differ by {imbalance:g}")
+    inside, held = strip(4, 2)
+    monkeypatch.setattr(laplace, "spsolve", shifted_solver(imbalance))
+    if balanced:
+        assert laplace.sheet_conductance(inside, held) == pytest.approx(2.0)
+    else:
+        with pytest.raises(RuntimeError, match="differ"):
+            laplace.sheet_conductance(inside, held)
+
+
 def test_unbalanced_solve_fails(monkeypatch):
     print("element with a linear solver that returns the wrong potentials")
     monkeypatch.setattr(laplace, "spsolve", lambda matrix, right: np.full(matrix.shape[0], 0.25))
     with pytest.raises(RuntimeError):
         laplace.solve_element(8)
+
+
+# Cut crossing
+
+def test_cut_arm_is_its_plain_rectangle():
+    # d1 = 0.5 um, d5 = 0.57 um and a poly.4 cut of 0.075 um: half an arm is
+    # 0.57 line widths and the cut 0.15, so a drawn arm is (0.57 - 0.15) / 0.5 = 0.84
+    print("cut crossing at the kit's smallest cut waffle opening")
+    result = laplace.cut_waffle_ratios(laplace.CUT_GRIDS, 0.57, 0.15)
+    for cells, conductance in zip(result.grids, result.conductances):
+        print(f"  {cells} cells: conductance {conductance:.12f}")
+    print(f"  drawn arm {2.0 * result.ratio_e:.12f}, (W/L)B {result.ratio_b:.3e}")
+    assert 2.0 * result.ratio_e == pytest.approx((0.57 - 2 * 0.075) / 0.5, abs=1e-9)
+    assert abs(result.ratio_b) < 1e-9
+
+
+@pytest.mark.parametrize("cells_per_length, arm_length, cut", [
+    (8, 1.0, 0.0), (16, 0.5, 0.25), (20, 1.0, 0.15), (20, 0.55, 0.5)])
+def test_cut_crossing_adds_nothing(cells_per_length, arm_length, cut):
+    print(f"cut crossing at {cells_per_length} cells, arm {arm_length}, cut {cut}")
+    conductance = laplace.solve_cut_element(cells_per_length, arm_length, cut)
+    print(f"  conductance {conductance:.12f} against {4.0 * (arm_length - cut):.12f}")
+    assert conductance == pytest.approx(4.0 * (arm_length - cut), rel=1e-10)
+
+
+def test_cut_takes_what_the_crossing_added():
+    print("uncut and cut crossing on the same grid")
+    whole = laplace.solve_element(32, 1.0)
+    cut = laplace.solve_cut_element(32, 1.0, 0.0)
+    print(f"  uncut {whole:.8f}, cut {cut:.8f}")
+    assert whole - cut > 0.5
+
+
+def test_cut_at_and_just_past_the_arm():
+    # 8 cells a line width: a cut of 7/8 leaves one cell of a unit arm, 1 leaves none
+    print("cut that leaves one cell of arm, and one that leaves none")
+    assert laplace.solve_cut_element(8, 1.0, 0.875) == pytest.approx(4.0 * 0.125, rel=1e-10)
+    with pytest.raises(ValueError, match="leaves no arm"):
+        laplace.solve_cut_element(8, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("cut", [-0.125, 0.3, float("nan"), float("inf"), "wide", None])
+def test_cut_rejects_garbled_cut(cut):
+    print(f"cut crossing at 8 cells with cut {cut!r}")
+    with pytest.raises(ValueError):
+        laplace.solve_cut_element(8, 1.0, cut)
+
+
+def test_cut_ratios_reject_empty_grid_list():
+    print("cut ratios with no grid")
+    with pytest.raises(ValueError):
+        laplace.cut_waffle_ratios((), 0.57, 0.15)
+
+
+def test_cut_command_prints_table(capsys):
+    print("command on the cut crossing")
+    status = laplace.main(["--cut", "0.15", "--arm-length", "0.57"])
+    output = capsys.readouterr().out
+    with capsys.disabled():
+        print(output)
+    assert status == 0
+    assert "drawn arm between two crossings 0.84000000 against 0.84000000" in output
+
+
+def test_cut_command_fails_off_the_grid(capsys):
+    print("command on a cut that is not a whole number of cells")
+    status = laplace.main(["--cut", "0.15", "--arm-length", "0.57", "--grids", "64", "128", "256"])
+    error = capsys.readouterr().err
+    print(f"  {error.strip()}")
+    assert status == 2
+    assert "whole number of cells" in error

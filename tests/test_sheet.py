@@ -363,6 +363,7 @@ def test_standin_for_every_generated_waffle_switch(tmp_path):
         sheet_ohm = sheet.waffle_standin(entry["horizontal_lines"], entry["vertical_lines"],
                                          entry["device"], corners, fit, rules["d1"],
                                          rules["d5"], rules["d6"], folder=tmp_path / name)
-        verdict = sheet.judge(sheet_ohm, entry["predicted_ohm"])
-        print(f"{name}: sheet {sheet_ohm}, predicted {entry['predicted_ohm']}, {verdict}")
+        # The sheet is the gate alone, so it meets the channel part of the prediction
+        verdict = sheet.judge(sheet_ohm, entry["channel_ohm"])
+        print(f"{name}: sheet {sheet_ohm}, channel {entry['channel_ohm']}, {verdict}")
         assert verdict.passed, name

@@ -17,16 +17,24 @@ CASES = ROOT / "tests" / "cases"
 
 def test_prediction_against_hand_calculation():
     # Fitted nfet at ss_2v5_125c: k' = 60.3854 uA/V2, Vt = 0.3153 V, and the
-    # 4.99 um finger conducts 0.01425 % less per um than the 5 um reference.
-    # 1 / (60.3854e-6 x 0.9998575 x 19.96 x (2.5 - 0.3153)) = 379.82 ohm
+    # 5.45 um finger conducts 0.45/2 x 1.45 = 0.32625 % more per um than the
+    # 5 um reference (the fit gives +1.45 % at 7 um).
+    # Channel: 1 / (60.3854e-6 x 1.0032625 x 21.8 x (2.5 - 0.3153)) = 346.58 ohm
+    # Terminals at the high resistance corner (280 ohm a contact, 23 a mcon,
+    # 15 a via1, 126 ohm/sq of diffusion, 0.145 ohm/sq of metal):
+    #   drain 280/16 + 23/15 + 15/7 + 126 x 0.055/10.9 + 0.145 x (1.18297
+    #   + 0.20352) = 22.013 ohm, source 2 x 1/4 x (280/16 + 23/15 + 15/7
+    #   + 126 x 0.055/5.45 + 0.145 x 1.18297) + 0.145 x 0.20352 = 11.339 ohm
+    #   Total 346.58 + 22.013 + 11.339 = 379.93 ohm
     print("predicted Ron of sw_nfet_finger_r400 at ss_2v5_125c")
     fit = read_fit(ROOT / "data" / "device_fit.toml")["nfet_g5v0d10v5"]["ss_2v5_125c"]
     assert fit["kprime"] == pytest.approx(60.3854e-6, rel=1e-5)
     assert fit["vt"] == pytest.approx(0.3153, abs=1e-4)
     predictions = tomllib.loads((ROOT / "cells" / "switch_predictions.toml").read_text())
     switch = predictions["sw_nfet_finger_r400"]
-    assert switch["finger_width_um"] == 4.99 and switch["finger_count"] == 2
-    assert switch["predicted_ohm"]["ss_2v5_125c"] == pytest.approx(379.82, rel=1e-3)
+    assert switch["finger_width_um"] == 5.45 and switch["finger_count"] == 2
+    assert switch["channel_ohm"]["ss_2v5_125c"] == pytest.approx(346.58, rel=1e-4)
+    assert switch["predicted_ohm"]["ss_2v5_125c"] == pytest.approx(379.93, rel=1e-4)
 
 
 def test_targets_span_a_decade_with_a_pfet():

@@ -38,12 +38,53 @@ def _numeric(text):
     return True
 
 
-def sweep_resistance(voltage, current):
-    """Small-signal resistance, the inverse slope of a line through the sweep."""
-    slope = numpy.polyfit(voltage, current, 1)[0]
-    if slope == 0 or not math.isfinite(slope):
+# Sign of the bench current of each device kind
+# The bench reads the nfet current into the drain and the pfet current out
+# of it, so a bench wired the right way gives a positive nfet sweep and a
+# negative pfet sweep.
+CURRENT_SIGN = {"nfet": 1, "pfet": -1}
+
+
+def current_sign(device):
+    """Return the sign of the bench current of a device, refusing an unknown device."""
+    kind = device.split("_")[0] if isinstance(device, str) else None
+    if kind not in CURRENT_SIGN:
+        raise ValueError(f"unknown device {device!r}, expected an nfet or a pfet")
+    return CURRENT_SIGN[kind]
+
+
+def sweep_resistance(voltage, current, device):
+    """Resistance at VDS = 0, from the linear term of a quadratic through the sweep.
+
+    The channel current in the linear region is k' W/L ((VGS - Vt) V - V^2 / 2),
+    so the linear term of the quadratic is the conductance at V = 0, where the
+    prediction is defined. A straight line through the sweep would give the
+    slope at the middle of the sweep instead.
+    """
+    sign = current_sign(device)
+    voltage = numpy.asarray(voltage, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+
+    # Check the sweep
+    if voltage.ndim != 1 or voltage.shape != current.shape or voltage.size < 3:
+        raise ValueError("the sweep needs at least 3 points of voltage and current")
+    if voltage[0] != 0:
+        raise ValueError(f"the sweep starts at {voltage[0]} V, not at VDS = 0")
+    if not numpy.any(current[1:]):
         raise ValueError("the sweep carries no current, so the switch is open")
-    return abs(1 / slope)
+
+    # Check the sign of every point past 0 V
+    wrong = voltage[1:][sign * current[1:] <= 0]
+    if wrong.size:
+        expected = "positive" if sign > 0 else "negative"
+        raise ValueError(f"the {device} current is not {expected} at {wrong[0]:g} V, "
+                         f"as from a bench wired backwards")
+
+    # Fit the quadratic and keep its linear term
+    slope = numpy.polyfit(voltage, current, 2)[1]
+    if not math.isfinite(slope) or sign * slope <= 0:
+        raise ValueError(f"the sweep of the {device} has a conductance of {slope} at VDS = 0")
+    return 1 / (sign * slope)
 
 
 def error_pct(predicted_ohm, simulated_ohm):
@@ -68,6 +109,10 @@ def read_predictions(path):
         if not isinstance(entry.get("target_ohm"), (int, float)) or \
                 not isinstance(entry.get("predicted_ohm"), dict):
             raise ValueError(f"{path}: switch {name} lacks target_ohm or predicted_ohm")
+        try:
+            current_sign(entry.get("device"))
+        except ValueError as error:
+            raise ValueError(f"{path}: switch {name}: {error}") from None
     return table
 
 
@@ -87,7 +132,7 @@ def switch_figures(predictions, corner, folder):
         if not isinstance(predicted, (int, float)):
             raise ValueError(f"switch {name} has no prediction for corner {corner}")
         voltage, current = read_sweep(Path(folder) / f"ron_{name}.txt")
-        simulated = sweep_resistance(voltage, current)
+        simulated = sweep_resistance(voltage, current, entry["device"])
         figures.append((name, simulated, error_pct(predicted, simulated),
                         target_margin_pct(entry["target_ohm"], simulated)))
     return figures

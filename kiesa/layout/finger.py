@@ -22,6 +22,12 @@ HVI_MARGIN_NM = 185
 # Poly contact implant that Magic grows around the gate contact
 NPC_MARGIN_NM = 100
 
+# Gap from the diffusion edge to the metal2 buses
+BUS_EDGE_NM = 30
+
+# Metal2 past the end of a via1 column
+VIA_END_NM = 60
+
 
 @dataclass(frozen=True)
 class FingerPlan(Outline):
@@ -60,6 +66,28 @@ class FingerPlan(Outline):
 
     def gate_left(self, index):
         return self.end_strip + index * (self.length + self.strip)
+
+    def is_source(self, index):
+        """Even strips are sources, odd strips drains."""
+        return index % 2 == 0
+
+    def gate_edges(self, index):
+        """Gate edges that a strip feeds, one at either end of the row."""
+        return 1 if index in (0, self.finger_count) else 2
+
+    def bus_spans(self, rules):
+        """Bottom and top of the source bus, then of the drain bus."""
+        split = self.finger_width // 2
+        gap = rules.nm("met2_wide_spacing")
+        source = (BUS_EDGE_NM, split - gap // 2)
+        drain = (split + gap // 2, self.finger_width - BUS_EDGE_NM)
+        return source, drain
+
+    def via_span(self, rules, index):
+        """Bottom and top of the via1 column of strip index, on its own bus."""
+        source, drain = self.bus_spans(rules)
+        bottom, top = source if self.is_source(index) else drain
+        return bottom + VIA_END_NM, top - VIA_END_NM
 
 
 def plan_finger(rules, device, finger_width_nm, finger_count):
@@ -139,10 +167,7 @@ def finger_tcl(rules, cell, plan, gds_path):
     magic.label("G", "metal1", *gate_metal)
 
     # Source and drain strips
-    bus_split = width // 2
-    bus_gap = rules.nm("met2_wide_spacing")
-    source_top = bus_split - bus_gap // 2
-    drain_bus_y = (bus_split + bus_gap // 2, width - 30)
+    (source_bottom, source_top), drain_bus_y = plan.bus_spans(rules)
     centres = []
     for index in range(plan.finger_count + 1):
         left = plan.contact_left(rules, index)
@@ -154,19 +179,14 @@ def finger_tcl(rules, cell, plan, gds_path):
         magic.paint("metal1", centre - met1_half, 0, centre + met1_half, width)
 
         # Tie sources below the split and drains above it
-        met2_end = 60
-        if index % 2 == 0:
-            magic.paint("via1", centre - met1_half, 30 + met2_end,
-                        centre + met1_half, source_top - met2_end)
-        else:
-            magic.paint("via1", centre - met1_half, drain_bus_y[0] + met2_end,
-                        centre + met1_half, drain_bus_y[1] - met2_end)
+        via_bottom, via_top = plan.via_span(rules, index)
+        magic.paint("via1", centre - met1_half, via_bottom, centre + met1_half, via_top)
 
     # Source and drain buses
     bus_left = centres[0] - met1_half - 60
     bus_right = centres[-1] + met1_half + 60
-    magic.paint("metal2", bus_left, 30, bus_right, source_top)
-    magic.label("S", "metal2", bus_left, 30, bus_right, source_top)
+    magic.paint("metal2", bus_left, source_bottom, bus_right, source_top)
+    magic.label("S", "metal2", bus_left, source_bottom, bus_right, source_top)
     magic.paint("metal2", bus_left, drain_bus_y[0], bus_right, drain_bus_y[1])
     magic.label("D", "metal2", bus_left, drain_bus_y[0], bus_right, drain_bus_y[1])
 

@@ -174,12 +174,16 @@ def _opening_centre(index, lines, margin, length, space, edge_offset):
     return margin + index * (length + space) - space // 2
 
 
-def plan_waffle(rules, device, style, horizontal_lines, vertical_lines):
+def plan_waffle(rules, device, style, horizontal_lines, vertical_lines, opening_nm=None,
+                margin_nm=None):
     """Place a waffle switch of the given gate line counts from the rule file.
 
     Every crossing of two gate lines over diffusion is a bent transistor, which
     Magic's full rules refuse under poly.11 (rect_only allfets, "No bends in
     transistors"); the kit's KLayout deck has no such check.
+
+    opening_nm and margin_nm widen the openings and the edge margin beyond
+    one contact, for the cut waffle (kiesa/layout/cut_waffle.py).
     """
     if device not in ("nfet", "pfet"):
         raise ValueError(f"unknown device {device}")
@@ -192,14 +196,22 @@ def plan_waffle(rules, device, style, horizontal_lines, vertical_lines):
 
     # Array
     length = rules.nm("d1")
-    space_x = rules.nm("d5")
+    space_x = rules.nm("d5") if opening_nm is None else opening_nm
     space_y = space_x + (rules.nm("d6") if style == "asymmetric_waffle" else 0)
     licon = rules.nm("licon_width")
     contact_space = 2 * rules.nm("licon_to_gate") + licon
-    if space_x != contact_space:
+    if opening_nm is None and space_x != contact_space:
         raise ValueError(f"d5 {space_x} nm differs from the contact spacing {contact_space} nm, "
                          "so the openings would not sit on one pitch")
+    if space_x < contact_space:
+        raise ValueError(f"opening {space_x} nm is narrower than the contact spacing "
+                         f"{contact_space} nm")
     margin = (rules.nm("licon_to_gate") + licon + rules.nm("diffusion_over_licon_end"))
+    if margin_nm is not None:
+        if margin_nm < margin:
+            raise ValueError(f"edge margin {margin_nm} nm is below the {margin} nm that an "
+                             "edge contact needs")
+        margin = margin_nm
 
     # Contact pads and orthogonal lines
     pad_half_x = licon // 2 + rules.nm("met1_over_mcon_end")
@@ -366,10 +378,20 @@ class WaffleScript(MagicScript):
         coordinates = " ".join(f"{um(x)} {um(y)}" for x, y in points)
         self.lines.append(f"polygon {layer} {coordinates}")
 
+    def erase(self, layer, x0, y0, x1, y1):
+        """Erase one layer from a box, corners in nanometres."""
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"empty {layer} cut {x0} {y0} {x1} {y1} in {self.cell}")
+        self.lines.append(f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
+        self.lines.append(f"erase {layer}")
 
-def waffle_tcl(rules, cell, plan, gds_path):
-    """Return the Magic Tcl that draws one waffle switch."""
-    magic = WaffleScript(cell, GENERATOR)
+
+def waffle_tcl(rules, cell, plan, gds_path, cuts=(), generator=GENERATOR):
+    """Return the Magic Tcl that draws one waffle switch.
+
+    cuts are boxes of diffusion to cut away before the gate lines are drawn.
+    """
+    magic = WaffleScript(cell, generator)
     nfet = plan.device == "nfet"
     diffusion, contact = ("mvndiff", "mvndc") if nfet else ("mvpdiff", "mvpdc")
     tap, tap_contact = ("mvpsd", "mvpsc") if nfet else ("mvnsd", "mvnsc")
@@ -389,6 +411,8 @@ def waffle_tcl(rules, cell, plan, gds_path):
 
     # Diffusion
     magic.paint(diffusion, 0, 0, width, height)
+    for box in cuts:
+        magic.erase(diffusion, *box)
 
     # Gate lines and frame
     for index in range(plan.vertical_lines):
