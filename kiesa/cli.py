@@ -8,13 +8,16 @@ usage: kiesa COMMAND [ARGUMENTS]
 commands:
   build switches     size the switches of design/switches.toml and write their views
   build cdac         size the capacitor array and write its views
+  build comparator   write the views of the comparator
   fit device         fit k' and Vt of the thick-oxide devices at every corner
   fit mim            fit the MiM mismatch coefficient from the kit's Monte Carlo
+  fit mismatch       fit A_VT and A_beta of the thick-oxide devices from the kit's Monte Carlo
   size DESIGN        print the bounds on the unit capacitor and the winner
   laplace            solve the waffle gate crossing
   style              compare the switch styles for the rule file
   ratios             print Kiesa's W/L beside the extractor's for every switch
   sheet              simulate a drawn waffle gate as a resistive sheet
+  check guard-ring CELL  check that every transistor of a cell has a closed tap ring
 
 Each command takes --help.
 """
@@ -38,10 +41,14 @@ def command(name):
         return build_switches
     if name == ("build", "cdac"):
         from kiesa.cdac import main
+    elif name == ("build", "comparator"):
+        from kiesa.comparator import main
     elif name == ("fit", "device"):
         from kiesa.fit import main
     elif name == ("fit", "mim"):
         from kiesa.mim import main
+    elif name == ("fit", "mismatch"):
+        from kiesa.mismatch import main
     elif name == ("size",):
         from kiesa.sizing import main
     elif name == ("laplace",):
@@ -52,6 +59,8 @@ def command(name):
         from kiesa.extracted import main
     elif name == ("sheet",):
         from kiesa.sheet import main
+    elif name == ("check", "guard-ring"):
+        from kiesa.checks.guard_ring import main
     else:
         return None
     return main

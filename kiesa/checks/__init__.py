@@ -1,0 +1,1 @@
+"""Kiesa's own layout checks"""

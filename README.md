@@ -1,6 +1,6 @@
 # Kiesa
 
-Kiesa sizes a 10-bit, 1 MS/s differential SAR ADC on the SKY130 5 V thick-oxide devices from equations. It writes the netlists, the ngspice benches and the Magic Tcl that draws the layouts, and it proves the result in batch ngspice 45. The converter must still convert when its supply sags to 2.5 V. Kiesa also sizes switches for a target on-resistance in the smallest area, in finger, waffle and asymmetric waffle styles.
+Kiesa sizes a 10-bit, 1 MS/s differential SAR ADC on the SKY130 5 V thick-oxide devices from equations. It writes the netlists, the ngspice benches and the Magic Tcl that draws the layouts, and it proves the result in batch ngspice 45. The converter must still convert when its supply sags to 2.5 V. Kiesa also sizes switches for a target on-resistance in the smallest area, in finger, waffle, asymmetric waffle and cut waffle styles.
 
 ## Set-up and use
 
@@ -29,11 +29,13 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | `kiesa build cdac` | writes the schematic and Magic Tcl of the capacitor array `sar10_cdac` |
 | `kiesa fit device` | fits k' and Vt of both thick-oxide devices at the three corners and writes `data/device_fit.toml` |
 | `kiesa fit mim` | fits the MiM mismatch coefficient from the kit's Monte Carlo and writes `data/mim_fit.toml` |
+| `kiesa fit mismatch` | fits A_VT and A_beta of both thick-oxide devices from the kit's Monte Carlo and writes `data/mismatch_fit.toml` |
 | `kiesa size design/sar10.toml` | prints each bound on the unit capacitor and which one wins |
-| `kiesa laplace` | solves the waffle gate crossing and prints (W/L)E and (W/L)B |
-| `kiesa style` | compares the finger, waffle and asymmetric waffle cells for the rule file and picks a style |
+| `kiesa laplace` | solves the waffle gate crossing and prints (W/L)E and (W/L)B, or with `--cut` the crossing of the cut waffle |
+| `kiesa style` | compares the finger, waffle, asymmetric waffle and cut waffle cells for the rule file and picks a style |
 | `kiesa ratios` | extracts every switch and prints Kiesa's W/L beside Magic's |
 | `kiesa sheet` | simulates a drawn waffle gate as a resistive sheet in ngspice |
+| `kiesa check guard-ring CELL` | fails a cell of `build/gds` in which a transistor does not sit in a closed, contacted tap ring of its type |
 | `make reports` | writes the short sign-off reports in `reports/` that the guides quote |
 
 ## Documents
