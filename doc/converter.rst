@@ -36,12 +36,113 @@ four bounds, each a sympy equation from the budget table in
      - 1.000 um
      - kit rule capm.1
    * - routing
-     - 3.986 fF
-     - 1.262 um
-     - 0.199 fF of route a unit kept below 5 % of a unit
+     - 4.988 fF
+     - 1.429 um
+     - 0.2494 fF of top-plate wiring a unit kept below 5 % of a unit
 
-The routing bound wins. The array draws the unit as a 1.265 um square, the
+The routing bound wins. The array draws the unit as a 1.43 um square, the
 bound rounded up to the 5 nm grid.
+
+Routing bound
+~~~~~~~~~~~~~
+
+The routing bound holds the wiring that loads the top plates to 5 % of a
+unit. That wiring is the top plates' capacitance to ground, to the other
+top plate and to the bottom plates in the extracted array, divided by the
+1024 binary units. ``design/sar10.toml`` states it as
+``route_capacitance_fF``, together with ``route_side_um``, the unit with
+which the array was drawn when it was extracted.
+
+The wiring grows with the unit, so the unit and the routing are iterated
+together until the unit that the wiring sizes is the unit it was extracted
+from. One step of the iteration runs these commands.
+
+.. code-block:: sh
+
+   .venv/bin/kiesa build cdac --side-nm 1385
+   make build/gds/sar10_cdac.gds
+   signoff extract signoff/sar10.toml sar10_cdac
+   .venv/bin/kiesa build cdac --wiring build/extracted/sar10_cdac.spice
+
+The line ``top plate`` of the last command gives the wiring a unit. You
+enter it, rounded up to 0.1 aF, and the drawn side in the design file, and
+``kiesa size design/sar10.toml`` gives the next side. ``kiesa build cdac``
+without ``--side-nm`` refuses to draw a unit other than the one from which
+the wiring was extracted, so the committed views always come from a
+finished iteration. The test
+``tests/test_cdac.py::test_top_plate_wiring_within_the_routing_budget``
+holds the extracted array to the bound.
+
+The table lists every attempt. The first row is the array as first drawn,
+measured by the same commands. Rows 2 to 4 changed the top-plate routing,
+each at the unit shown, and each row keeps the changes above it. They were
+drawn from scratch copies of ``kiesa/layout/cdac.py`` and extracted by Magic
+with the commands of ``signoff extract``. Rows 5 to 8
+are the iteration of the unit with the routing of row 4. The bound is 5 % of
+the drawn unit at 2 fF/um2 with 0.15 um of edge growth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Unit side
+     - Top-plate routing
+     - Wiring a unit
+     - Bound
+   * - 1
+     - 1.265 um
+     - a metal4 strip along the middle of each row, over its bottom plate,
+       units 0.84 um apart in a row
+     - 0.263 fF
+     - 0.2002 fF
+   * - 2
+     - 1.265 um
+     - units 1.48 um apart on every side, one strip in the gap between the
+       two rows of a pair and a stub from each unit, each plate an island
+       around every unit with a neck to the next
+     - 0.2166 fF
+     - 0.2002 fF
+   * - 3
+     - 1.35 um
+     - necks that cover the bottom-plate lines on the side away from the
+       strip, centre column on VSS, the strip beside the centre dummy of
+       row 16 ends short of it
+     - 0.2498 fF
+     - 0.2250 fF
+   * - 4
+     - 1.45 um
+     - centre column of islands and necks, strips 0.30 um wide
+     - 0.2510 fF
+     - 0.2560 fF
+   * - 5
+     - 1.265 um
+     - as row 4
+     - 0.2355 fF
+     - 0.2002 fF
+   * - 6
+     - 1.385 um
+     - as row 4
+     - 0.2456 fF
+     - 0.2356 fF
+   * - 7
+     - 1.42 um
+     - as row 4
+     - 0.2486 fF
+     - 0.2465 fF
+   * - 8
+     - 1.43 um
+     - as row 4
+     - 0.2494 fF
+     - 0.2496 fF
+
+Row 8 meets its bound, and the wiring it measures sizes a 1.4292 um unit,
+which the grid draws as 1.43 um again. The strip in the gap of a pair
+couples to the bottom plates only through its fringe, where the strip of
+row 1 ran over the plate. The necks of row 3 cost wiring. At 1.35 um they
+raised it from 0.2282 fF to 0.2495 fF a unit. They keep the bottom-plate
+lines of the central rows under metal3 of their own row. Without them those
+lines crossed the open gaps between units, and group 3 took 0.15 fF more
+wiring than its share of 8 units, against 0.04 fF with them.
 
 The matching bound uses the Pelgrom coefficient that ``kiesa fit mim``
 fits to the kit's own Monte Carlo of ``sky130_fd_pr__cap_mim_m3_1``. It
@@ -74,24 +175,68 @@ Ports
      - bottom plate (metal3) of group k, 2^k units, of each side
    * - VSS
      - metal4
-     - bottom plate of each side's dummy unit, the ring of dummy units and
-       the substrate taps
+     - bottom plate of each side's dummy unit, the dummies of the ring rows
+       and of the centre columns, and the substrate taps
 
 Placement and routing
 ~~~~~~~~~~~~~~~~~~~~~
 
 The two sides lie as mirrored halves of 16 by 32 sites. Within a side each
 row belongs to one group, and rows pair point-symmetrically about the
-side's centre, so a linear gradient leaves no first-order error in a group.
-The MSB takes every other row, group 7 every fourth, and so on. The central
-pair of rows holds blocks of groups 4 to 1, the LSB and the dummy. A ring of
-132 dummy units surrounds the array.
+side's centre, so a linear gradient leaves no first-order error in a group
+of two or more units. The MSB takes every other row, group 7 every fourth,
+and so on. The two central rows hold blocks of groups 4 to 1, the LSB and
+the dummy. The LSB sits at the outer end of the upper central row and the
+dummy at the inner end of the lower one, each the other's point-symmetric
+partner, so that the two together have their centroid at the centre.
 
-A row of one group shares one metal3 bottom plate, which keeps the 0.84 um
-capm spacing inside the row. Each bottom plate reaches its pin through
-metal2 lines that run under the plates and out past the ring. The top
-plates join through a metal4 strip along each row and a metal4 trunk for
-each side in the central channel, 3 um from the other side's trunk.
+Every MiM of the array lies on one grid with 1.48 um between neighbours in
+both directions. That is the least gap between units on different bottom
+plates, capm.11 (1.34 um from a MiM to metal3 of another plate) and capm.3
+(0.14 um of metal3 around a MiM). The central rows put five groups side by
+side, so no smaller gap could be the same for every unit. Dummies complete
+the grid around each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dummies
+     - Where
+     - Plates
+   * - end dummy, 64 a side
+     - at the outer end of every row
+     - both plates on the bottom plate of the row's outermost block
+   * - end dummy, 64 a side
+     - at the inner end of every row, beside the central channel
+     - both plates on VSS, except beside a lone unit, where they lie on the
+       lone unit's bottom plate
+   * - ring dummy, 72
+     - a row below and a row above both sides, 18 sites a side
+     - both plates on VSS
+
+Each binary unit therefore sees another MiM 1.48 um away, in line with it,
+on each of its four sides. The test
+``tests/test_cdac.py::test_every_unit_sees_the_array_gap_on_every_side``
+reads ``layout/sar10_cdac.tcl`` and fails when any of the 1024 units has a
+neighbour at another gap, out of line or missing. LVS drops the 200
+dummies, whose two plates share a net.
+
+A block of one group in a row shares one metal3 bottom plate, an island
+around each unit and a neck to the next. Between units the neck reaches
+from the row's middle past the bottom-plate lines on the side away from the
+top-plate strip, so that every line stays under metal3 of its own row. Each
+bottom plate lands a via2 in the gap after its first unit, and a lone unit
+in the gap beside its end dummy, the only site of its own plate. Metal2 and
+metal1 lines run under the plates and out past the end dummies to a metal1
+trunk for each group.
+
+Each top plate has its MiM contact at the edge that faces the top-plate
+strip of its pair of rows. Rows 0 and 1 share a metal4 strip in the gap
+between them, rows 2 and 3 the next, and so on, and a stub joins each
+contact to its strip. The strips run to a metal4 trunk for each side in the
+central channel, 3 um from the other side's trunk. The strip beside the
+lone unit's end dummy stops short of the centre column and climbs to the
+strip of the next pair, so that it does not load that one group.
 
 Linearity benches
 -----------------
@@ -101,8 +246,9 @@ array. The top plates float after a reset, each bottom plate steps from 0 to
 VDD in turn, and the step of the top plate over the step of the bottom plate
 is the group's weight. The 18 weights drive a behavioural set-and-up SAR
 loop (``kiesa/analysis/sar.py``), which finds all 1023 transition levels
-exactly and prints DNL and INL in LSB of the mean code width. A missing code
-counts as DNL -1. The comparator offset of each decision is zero until the
+exactly and prints DNL and INL in LSB of the mean code width. INL is the
+end-point INL, each transition's distance from the straight line through the
+first and the last transition. A missing code counts as DNL -1. The comparator offset of each decision is zero until the
 comparator exists.
 
 The bench ``linearity_mc`` runs the same deck with the kit's MiM mismatch
@@ -112,8 +258,7 @@ when every DNL lies within 0.5 LSB and no code is missing.
 Results
 -------
 
-The figures below come from ``signoff run signoff/sar10.toml`` as recorded
-in ``reports/sar10.txt``.
+The figures below come from ``signoff run signoff/sar10.toml -v``.
 
 .. list-table::
    :header-rows: 1
@@ -124,24 +269,24 @@ in ``reports/sar10.txt``.
      - ff_3v6_m40c
      - Limit
    * - ``linearity.dnl_max_lsb``
-     - 0.012
-     - 0.015
-     - 0.019
+     - 0.021
+     - 0.026
+     - 0.033
      - at most 0.5
    * - ``linearity.dnl_min_lsb``
-     - -0.098
-     - -0.123
-     - -0.156
+     - -0.050
+     - -0.063
+     - -0.079
      - at least -0.5
    * - ``linearity.inl_max_lsb``
-     - 0.109
-     - 0.137
-     - 0.174
+     - 0.064
+     - 0.079
+     - 0.100
      - at most 1.0
    * - ``linearity.inl_min_lsb``
-     - -0.109
-     - -0.137
-     - -0.174
+     - -0.064
+     - -0.079
+     - -0.100
      - at least -1.0
    * - ``linearity_mc.dnl_pass``, mean of 40 samples
      - 1
@@ -149,21 +294,16 @@ in ``reports/sar10.txt``.
      -
      - at least 0.95
 
-The array is 94.39 um by 92.13 um, 8696.2 um2, with 636.35 fF of extracted
-wiring. It passes DRC in both decks and LVS, where the 132 ring dummies,
-whose plates are both on VSS, are dropped. The negative DNL comes from the
-small groups, whose share of the strip and trunk wiring is larger than
-their share of units, so they weigh slightly more than binary.
-
-The array loads its top plates with more wiring than the unit size
-allowed. Kiesa's test of the extracted array measures 0.263 fF a unit (6.6 %
-of a unit) against the 0.199 fF that the routing bound assumed, most of it
-between each top-plate strip and its own row's bottom plate. That coupling
-lies in parallel with each unit and is nearly the same for every group, so
-it adds to the unit rather than to the mismatch. The miss stands as a
-``kiesa:`` row of ``signoff/pending``.
+The array is 120.76 um by 97.74 um. Sign-off reports 11803 um2 and
+695.11 fF of extracted wiring. It passes DRC in both decks and LVS, with
+1224 devices before the dummies are dropped. The top plates carry
+0.24939 fF of wiring a unit, within the 0.2494 fF (5 %) of the 4.988 fF unit
+that this wiring sized.
 
 The fault ``cdac_missing_msb_unit`` leaves one unit of the P side's MSB
 group out of the array's Magic Tcl. Without mismatch that unit gives a DNL
-of -0.501 LSB at the major carry. Sign-off catches the fault through
-``spec:dnl_yield``.
+of -0.543 LSB at the major carry at ss_2v5_125c. That figure comes from the
+deck of the sign-off run's ``linearity`` bench at that corner, run by
+ngspice on the extracted netlist of the fault's run and read by
+``benches/linearity.py``. Sign-off catches the fault through
+``spec:dnl_yield``, at 0.15 against the 0.95 it needs.

@@ -113,9 +113,9 @@ Findings of the plan's review
        weights, which include the top-plate parasitic, so the measured
        range is known. The fft bench at -0.5 dB of that range comes with
        step 6.
-     - The post script of ``linearity`` prints the measured LSB, 4.847 mV
+     - The post script of ``linearity`` prints the measured LSB, 4.829 mV
        at ss_2v5_125c against VDD/512 = 4.883 mV (``signoff run
-       signoff/sar10.toml``). The fft row stands as
+       signoff/sar10.toml -v``). The fft row stands as
        ``sar10:spec:enob``.
    * - 13
      - Track settling counted one side
@@ -128,7 +128,8 @@ Findings of the plan's review
      - The fault ``cdac_missing_msb_unit`` is assigned to
        ``spec:dnl_yield``. Without mismatch the missing unit gives DNL
        -0.501 LSB at the major carry, just past the limit, by hand and by
-       the loop.
+       the loop. On the drawn array the linearity deck gives -0.543 LSB at
+       ss_2v5_125c.
      - ``signoff run signoff/sar10.toml`` (faults check) and
        ``tests/test_sar.py``
 
@@ -197,3 +198,127 @@ concerns is built yet, so each stands as a ``kiesa:`` row of
      - ``kiesa:waffle_gate_area``. ``kiesa ratios`` shows the case on the
        generated waffle switches, whose extracted gate area is 0.57 to 0.67
        of the drawn one (``reports/ratios.txt``).
+
+Findings of the review of the landed switches
+----------------------------------------------
+
+A review of the landed switch library found four gaps. Each row gives the
+fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Kiesa predicted Ron from the device alone. The contacts and straps
+       of the finger switches add 6.1 % to 9.9 % of the target at
+       ss_2v5_125c, more than the 3.6 % to 4.0 % margin that sign-off
+       reported there.
+     - serious
+     - Kiesa counts the diffusion contacts, mcons, via1 cuts, diffusion and
+       metal straps of every strip from the drawn geometry, with the
+       resistances of the Magic technology file at each corner's
+       resistance corner, and sizes the switches with them. The ron bench
+       puts the same resistances in series with each extracted switch,
+       written from the kit's resistor parameters. Magic's wire extraction
+       reads an end strip six times too high, so that run is a ``tool:``
+       row.
+     - ``tests/test_contacts.py`` (hand calculation, cut counts read back
+       from the GDS, comparison with the rc extraction), ``signoff run
+       signoff/switches.toml`` and ``signoff run signoff/switches_rc.toml``
+   * - S2
+     - Ron was the slope of a line through the 0 to 20 mV sweep, which is
+       the slope at 10 mV and reads 0.5 % to 1.1 % high.
+     - minor
+     - Ron is the inverse of the linear term of a quadratic fit, the slope
+       at VDS = 0.
+     - ``tests/test_ron_bench.py``, which also compares one real sweep with
+       a sweep from 0 to 1 mV
+   * - S3
+     - The absolute value of the sweep current let a bench wired backwards
+       pass.
+     - serious
+     - The post script checks the sign of the current against the device
+       and fails on the wrong one.
+     - ``tests/test_ron_bench.py`` with a reversed nfet and a reversed pfet
+       sweep
+   * - S4
+     - The waffle rows had two recorded attempts, where a row out of reach
+       needs three.
+     - note
+     - The third attempt is the cut waffle, whose diffusion is cut away
+       0.075 um beyond every crossing. It is clean in both decks and signs
+       off, at 74.74 % more cell area than the finger. Each waffle row
+       records the three attempts and the best figure.
+     - ``signoff run signoff/switches.toml -D style=cut_waffle`` and
+       ``kiesa laplace --cut 0.15 --arm-length 0.57``
+   * - S5
+     - Three changes of a random fault draw passed every test: a doubled
+       balance tolerance of the Laplace solver, and two changes to the
+       finger layout's gate contact and body metal1.
+     - minor
+     - Tests now catch all three. The gate contact change as written makes
+       an empty box, which the Tcl writer refuses.
+     - ``tests/test_laplace.py`` (imbalances of 0.8e-9 and 1.2e-9) and
+       ``tests/test_finger_layout.py`` (the kit's enclosures of the gate
+       contact and body tap, read from the generated Tcl)
+
+Findings of the review of the landed array
+------------------------------------------
+
+A review of the landed capacitor array found three gaps. Each row gives
+the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The units of different groups did not see the same neighbours. Units
+       sat 0.84 um apart in a row, the ring columns 3.60 um from the outer
+       column, the inner columns faced the 9.20 um central channel, and the
+       central rows had 1.76 um between blocks. Edge etch and fringe then
+       weigh the groups unequally, which the common centroid does not
+       cancel and which Magic's extraction, one w and l for every MiM,
+       cannot show.
+     - serious
+     - Every MiM lies on one grid with 1.48 um between neighbours in both
+       directions, the least gap between units on different bottom plates
+       (capm.11 and capm.3). The central rows put five groups side by
+       side, so the 0.84 um of one plate cannot be kept there, and the grid
+       takes 1.48 um everywhere. A dummy ends every row on each side of the
+       channel and at the outer edge, and ring rows close the grid above
+       and below. The LSB and the dummy move to the ends of the central
+       rows, where a lone unit finds a unit of its own plate for its via2.
+     - ``tests/test_cdac.py::test_every_unit_sees_the_array_gap_on_every_side``
+       reads ``layout/sar10_cdac.tcl`` and checks all 1024 units.
+       ``signoff run signoff/sar10.toml -v`` passes DRC and LVS.
+   * - A2
+     - The drawn array loaded each top plate with 0.263 fF of wiring a unit
+       against the 0.199 fF (5 %) that sized the unit.
+     - serious
+     - The routing bound takes its wiring from the extracted array. The
+       top-plate strips moved from over the bottom plates into the gap
+       between the rows of a pair, the plates became islands joined by
+       necks, and the unit and the routing were iterated until the unit
+       that the wiring sizes is the unit it was extracted from: 1.43 um,
+       0.24939 fF of wiring against 0.2494 fF. ``kiesa build cdac``
+       refuses a design whose wiring was extracted from another unit.
+     - ``tests/test_cdac.py::test_top_plate_wiring_within_the_routing_budget``
+       on ``signoff extract signoff/sar10.toml sar10_cdac``, and the
+       attempts in the converter guide (Unit capacitor, Routing bound)
+   * - A3
+     - The converter guide did not say which INL the benches report.
+     - note
+     - The guide states that INL is the end-point INL.
+     - ``kiesa/analysis/sar.py`` (``linearity``)

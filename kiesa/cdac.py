@@ -9,7 +9,7 @@ from pathlib import Path
 from kiesa.kit import KitError
 from kiesa.mim import read_mim_fit
 from kiesa.netlist import ENVIRONMENT
-from kiesa.sizing import read_design, size_unit_capacitor
+from kiesa.sizing import check_route_side, read_design, size_unit_capacitor
 
 CELL = "sar10_cdac"
 GENERATOR = "kiesa build cdac (kiesa/cdac.py)"
@@ -45,8 +45,10 @@ def place_side(columns=16, rows=32):
     group less the count of trailing zeros of d: the most significant group
     takes every other row, the next every fourth, and so on. The row
     d = 0 next to the centre is the mixed row: contiguous blocks of the
-    smaller groups, with the unit group at the site next to the centre and the
-    dummy at its partner.
+    smaller groups, with the unit group at its outer end and the dummy at its
+    partner, the inner end of the other mixed row. A lone unit needs a unit
+    of its own plate beside it to land its via2, and only a row end has one,
+    the end dummy of the layout.
     """
     if not is_power_of_two(columns) or not is_power_of_two(rows) or columns < 2 or rows < 4:
         raise ValueError(f"a side of {columns} x {rows} sites is not a power-of-two grid "
@@ -85,9 +87,15 @@ def place_side(columns=16, rows=32):
 
 
 def mixed_row_groups(columns):
-    """Groups of the upper mixed row in order from the outer edge."""
+    """Groups of the upper mixed row in order from the outer edge.
+
+    The unit group and group 1 hold one unit each in this row, so they take
+    its ends. Between them the groups grow inward, which keeps the lines of
+    the inner blocks, that cross the outer ones, short where they run on the
+    side of the top-plate strip.
+    """
     largest = int(math.log2(columns))
-    return [largest, 0] + list(range(largest - 1, 0, -1))
+    return [0] + list(range(2, largest + 1)) + [1]
 
 
 def group_sites(placement, group):
@@ -103,7 +111,12 @@ def centroid(sites):
 
 
 def check_placement(placement, columns, rows):
-    """Raise ValueError unless every group has its units and its centroid at the centre."""
+    """Raise ValueError unless every group has its units and its centroid at the centre.
+
+    The unit group and the dummy hold one unit each, so neither can have its
+    centroid at the centre alone. They must be each other's point-symmetric
+    partner, which puts the centroid of the two at the centre.
+    """
     groups = group_count(columns, rows)
     if len(placement) != columns * rows:
         raise ValueError(f"{len(placement)} sites placed, not {columns * rows}")
@@ -113,6 +126,9 @@ def check_placement(placement, columns, rows):
         wanted = 1 if group == DUMMY else 2 ** group
         if len(sites) != wanted:
             raise ValueError(f"group {group} has {len(sites)} units, not {wanted}")
+    lone = group_sites(placement, 0) + group_sites(placement, DUMMY)
+    for group in list(range(1, groups)) + [(0, DUMMY)]:
+        sites = lone if group == (0, DUMMY) else group_sites(placement, group)
         column, row = centroid(sites)
         if abs(column - centre[0]) > 0.5 or abs(row - centre[1]) > 0.5:
             raise ValueError(f"group {group} has its centroid at ({column}, {row}), more than "
@@ -193,15 +209,38 @@ def wiring_split(netlist_text, top_nets=("TOPP", "TOPN"), ground_nets=("VSS", "0
     return split
 
 
-def build_cdac(root=".", design_path="design/sar10.toml", mim_fit_path="data/mim_fit.toml"):
-    """Size the unit, place and draw the array, and write its schematic and Magic Tcl."""
+def top_plate_wiring(split):
+    """Return the wiring that loads the top plates in a wiring split, in fF.
+
+    It is the top plates' wiring to ground, to the other top plate and to the
+    bottom plates, which the routing bound holds to a share of the units.
+    """
+    return split["top_ground"] + split["top_top"] + split["top_bottom"]
+
+
+def build_cdac(root=".", design_path="design/sar10.toml", mim_fit_path="data/mim_fit.toml",
+               side_nm=None):
+    """Size the unit, place and draw the array, and write its schematic and Magic Tcl.
+
+    side_nm draws the array with another unit, for a step of the routing
+    bound's iteration, and skips the check that the route capacitance was
+    extracted from the drawn unit.
+    """
     from kiesa.layout.cdac import cdac_tcl, draw_array
 
     root = Path(root)
-    unit = size_unit_capacitor(read_design(root / design_path), read_mim_fit(root / mim_fit_path))
-    side_nm = unit_side_nm(unit)
+    design = read_design(root / design_path)
+    unit = size_unit_capacitor(design, read_mim_fit(root / mim_fit_path))
+    sized_nm = unit_side_nm(unit)
     print(f"unit capacitor: {unit.winner.name} bound, {unit.capacitance_ff:.4f} fF, "
-          f"{unit.side_um:.4f} um, drawn {side_nm / 1000:g} um", flush=True)
+          f"{unit.side_um:.4f} um, drawn {sized_nm / 1000:g} um", flush=True)
+    if side_nm is None:
+        side_nm = sized_nm
+        check_route_side(design, side_nm / 1000)
+    else:
+        if side_nm % GRID_NM or side_nm <= 0:
+            raise ValueError(f"unit side {side_nm} nm is not a positive multiple of {GRID_NM} nm")
+        print(f"drawing a {side_nm / 1000:g} um unit instead, as told", flush=True)
 
     # Placement
     placement = place_side()
@@ -229,6 +268,9 @@ def main(argv) -> int:
     parser.add_argument("--wiring", metavar="NETLIST",
                         help="print the wiring of an extracted netlist by kind, per unit, "
                              "and write no view")
+    parser.add_argument("--side-nm", type=int, metavar="NM",
+                        help="draw the array with a unit of this side instead of the sized "
+                             "one, for a step of the routing bound's iteration")
     args = parser.parse_args(argv)
 
     try:
@@ -239,10 +281,12 @@ def main(argv) -> int:
             split = wiring_split(path.read_text())
             units = 2 * 2 ** group_count(16, 32)
             total = sum(split.values())
-            for kind, value in list(split.items()) + [("total", total)]:
+            rows = list(split.items()) + [("top plate", top_plate_wiring(split)),
+                                          ("total", total)]
+            for kind, value in rows:
                 print(f"{kind:<11} {value:9.2f} fF  {value / units:7.4f} fF per binary unit")
             return 0
-        build_cdac(args.root, args.design, args.mim_fit)
+        build_cdac(args.root, args.design, args.mim_fit, args.side_nm)
     except (ValueError, KitError, OSError) as error:
         print(f"kiesa build cdac: {error}", file=sys.stderr)
         return 1

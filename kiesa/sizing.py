@@ -56,8 +56,8 @@ ROUTING = sp.Eq(ROUTE / C_UNIT, ROUTE_FRACTION)
 # Kit rule of the smallest MiM width
 CAPM_WIDTH_RULE = "capm.1"
 
-# Agreement of the stated route capacitance with the kit's extraction values
-ROUTE_TOLERANCE = 0.01
+# Grid of the kit, to which the array rounds the unit's side up
+GRID_UM = 0.005
 
 
 class DesignError(ValueError):
@@ -173,50 +173,21 @@ def drc_width_um(tech_text, kit_rule):
     return widths.pop()
 
 
-def extraction_capacitance(tech_text, types, plane, variant):
-    """Return (area aF/um2, perimeter aF/um) of a layer to substrate in one extract variant."""
-    current = set()
-    found = {"defaultareacap": set(), "defaultperimeter": set()}
-    for line in tech_section(tech_text, "extract"):
-        words = line.split()
-        if words[0] == "style" and "variants" not in words:
-            current = {""}
-            continue
-        if words[0] == "variants" or (words[0] == "style" and "variants" in words):
-            listed = words[words.index("variants") + 1:]
-            current = {name.strip("()") for name in " ".join(listed).split(",")}
-            continue
-        if words[0] in found and words[1:3] == [types, plane] and len(words) == 4:
-            if variant in current or "*" in current:
-                found[words[0]].add(float(words[3]))
-    for keyword, values in found.items():
-        if len(values) != 1:
-            raise KitError(f"extract variant {variant} gives {len(values)} values of "
-                           f"{keyword} {types} {plane}")
-    return found["defaultareacap"].pop(), found["defaultperimeter"].pop()
+def check_route_side(design, drawn_side_um):
+    """Make sure the route capacitance was extracted from an array of the drawn unit.
 
-
-def check_route_capacitance(design, tech_text):
-    """Make sure the design's route capacitance follows from its route and the kit."""
-    section = "unit_capacitor"
-    length = design_number(design, section, "route_length_um")
-    width = design_number(design, section, "route_width_um")
-    per_um = design_number(design, section, "route_capacitance_aF_per_um")
-    stated = design_number(design, section, "route_capacitance_fF")
-    area, perimeter = extraction_capacitance(
-        tech_text, design_text(design, section, "route_magic_types"),
-        design_text(design, section, "route_magic_plane"),
-        design_text(design, section, "route_extraction_variant"))
-
-    # Per-um value of a line with both edges exposed
-    kit_per_um = area * width + 2 * perimeter
-    if abs(per_um / kit_per_um - 1) > ROUTE_TOLERANCE:
-        raise DesignError(f"route capacitance {per_um} aF/um differs from the kit's "
-                          f"{kit_per_um:.2f} aF/um by more than {ROUTE_TOLERANCE:.0%}")
-    if abs(stated / (length * per_um / 1000) - 1) > ROUTE_TOLERANCE:
-        raise DesignError(f"route capacitance {stated} fF is not {length} um x {per_um} aF/um "
-                          f"within {ROUTE_TOLERANCE:.0%}")
-    return stated
+    The routing bound takes the top-plate wiring a unit from the extracted
+    array, and the wiring grows with the unit it sizes. The two agree only
+    once the array is drawn with the unit that the wiring sizes.
+    """
+    extracted_at = design_number(design, "unit_capacitor", "route_side_um")
+    # Allow for the binary fractions of the two sides
+    if abs(extracted_at - drawn_side_um) > GRID_UM / 2 + 1e-9:
+        raise DesignError(f"the route capacitance was extracted from a {extracted_at:g} um "
+                          f"unit, not the {drawn_side_um:g} um unit it sizes; draw the array "
+                          "with that unit, extract it and update route_capacitance_fF and "
+                          "route_side_um")
+    return extracted_at
 
 
 def side_from_capacitance(capacitance_ff, density_ff_per_um2, growth_um):
@@ -278,7 +249,9 @@ def size_unit_capacitor(design: dict, mim_fit: dict) -> UnitCapacitor:
     # Kit rules
     tech_text = magic_tech(kit).read_text(errors="replace")
     width_min = drc_width_um(tech_text, CAPM_WIDTH_RULE)
-    route = check_route_capacitance(design, tech_text)
+    route = design_number(design, "unit_capacitor", "route_capacitance_fF")
+    route_side = design_number(design, "unit_capacitor", "route_side_um")
+
     # Each bound as a capacitance in fF or a side in um, then in both
     def by_capacitance(name, about, value, equation):
         return Bound(name, about, value, side_from_capacitance(value, density, growth),
@@ -311,8 +284,9 @@ def size_unit_capacitor(design: dict, mim_fit: dict) -> UnitCapacitor:
     # Routing
     expression = sp.solve(ROUTING, C_UNIT)[0]
     value = float(expression.subs({ROUTE: route, ROUTE_FRACTION: fraction}))
-    bounds.append(by_capacitance("routing", f"{route:g} fF of route within {fraction:.0%} "
-                                 "of a unit", value, ROUTING))
+    bounds.append(by_capacitance("routing", f"{route:g} fF of top-plate wiring a unit, "
+                                 f"extracted at {route_side:g} um, within {fraction:.0%} of a "
+                                 "unit", value, ROUTING))
 
     return UnitCapacitor(tuple(bounds), largest_bound(bounds))
 

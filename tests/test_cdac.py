@@ -17,8 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FAULT = ROOT / "tests" / "faults" / "cdac_missing_msb_unit.patch"
 
-# Drawn unit of the routing bound, 1.2617 um rounded up to the grid
-SIDE_NM = 1265
+# Drawn unit of the routing bound, 1.4292 um rounded up to the grid
+SIDE_NM = 1430
+PITCH_NM = SIDE_NM + 1480
 
 PORTS = ("TOPP TOPN DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 "
          "DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VSS")
@@ -51,9 +52,25 @@ def test_no_site_is_used_twice(placement):
 
 
 def test_every_centroid_is_at_the_centre(placement):
-    for group in list(range(9)) + [cdac.DUMMY]:
-        column, row = cdac.centroid(cdac.group_sites(placement, group))
-        assert abs(column - 7.5) <= 0.5 and abs(row - 15.5) <= 0.5, group
+    for group in range(1, 9):
+        assert cdac.centroid(cdac.group_sites(placement, group)) == (7.5, 15.5), group
+    lone = cdac.group_sites(placement, 0) + cdac.group_sites(placement, cdac.DUMMY)
+    assert cdac.centroid(lone) == (7.5, 15.5)
+
+
+def test_lone_units_sit_at_the_row_ends(placement):
+    # A lone unit lands its via2 beside the end dummy on its plate
+    print("mixed rows:", [[placement[(column, row)] for column in range(16)] for row in (15, 16)])
+    assert [placement[(column, 16)] for column in (0, 15)] == [0, 1]
+    assert [placement[(column, 15)] for column in (0, 15)] == [1, cdac.DUMMY]
+
+
+def test_check_placement_finds_lone_units_off_partner(placement):
+    # The unit group trades places with a unit of group 4 seven sites inward
+    broken = dict(placement)
+    broken[(0, 16)], broken[(7, 16)] = broken[(7, 16)], broken[(0, 16)]
+    with pytest.raises(ValueError, match=r"group \(0, 'dummy'\) has its centroid"):
+        cdac.check_placement(broken, 16, 32)
 
 
 def test_groups_of_two_or_more_are_point_symmetric(placement):
@@ -123,9 +140,17 @@ def test_unit_side_off_the_grid_is_refused(placement):
         layout.draw_array(1262, placement)
 
 
-def test_too_small_a_unit_is_refused(placement):
-    with pytest.raises(ValueError, match="metal2 line"):
-        layout.draw_array(500, placement)
+@pytest.mark.parametrize("side_nm, message", [(795, "contact at one edge"),
+                                               (1185, "metal2 line")])
+def test_too_small_a_unit_is_refused(placement, side_nm, message):
+    with pytest.raises(ValueError, match=message):
+        layout.draw_array(side_nm, placement)
+
+
+def test_smallest_unit_with_room_for_its_lines(placement):
+    # 1190 nm leaves exactly met2.2 between the middle line and the one beside it
+    print("drawing the array with a 1190 nm unit")
+    assert len(layout.draw_array(1190, placement).units) == 1224
 
 
 # Kit rules
@@ -141,41 +166,47 @@ def test_rules_match_the_kit():
 
 def test_units_and_ring(geometry):
     binary = [unit for unit in geometry.units if unit.kind == "binary"]
+    ends = [unit for unit in geometry.units if unit.kind == "end"]
     ring = [unit for unit in geometry.units if unit.kind == "ring"]
     assert len(binary) == 1024
-    assert len(ring) == 2 * (2 * 17) + 2 * 32
+    assert len(ends) == 2 * 2 * 32
+    assert len(ring) == 2 * 2 * 18
     assert len({unit.name for unit in geometry.units}) == len(geometry.units)
 
 
+def test_end_dummies_tie_both_plates(geometry):
+    # Lone units hold the end dummy beside them on their plate, other centre
+    # dummies lie on VSS and ring dummies on the plate of their row
+    ends = {(unit.side, unit.row, unit.column): unit for unit in geometry.units
+            if unit.kind == "end"}
+    assert all(unit.top == unit.bottom for unit in ends.values())
+    assert ends[("P", 16, -1)].bottom == "DP0" and ends[("P", 16, 16)].bottom == "DP1"
+    assert ends[("P", 15, -1)].bottom == "DP1" and ends[("P", 15, 16)].bottom == "VSS"
+    assert ends[("N", 0, -1)].bottom == "DN8" and ends[("N", 0, 16)].bottom == "VSS"
+
+
 def test_physical_centroids_at_the_side_centre(geometry):
-    pitch_x = SIDE_NM + 840
-    pitch_y = SIDE_NM + 1480
     for side in ("P", "N"):
-        units = [unit for unit in geometry.units if unit.side == side]
+        units = [unit for unit in geometry.units if unit.side == side and unit.kind == "binary"]
         xs = [unit.x for unit in units if unit.row == 0]
-        centre = ((min(xs) + max(xs) + SIDE_NM) / 2, 31 * pitch_y / 2 + SIDE_NM / 2)
-        for group in list(range(9)) + [cdac.DUMMY]:
-            members = [unit for unit in units if unit.group == group]
+        centre = ((min(xs) + max(xs) + SIDE_NM) / 2, 31 * PITCH_NM / 2 + SIDE_NM / 2)
+        for groups in [(group,) for group in range(1, 9)] + [(0, cdac.DUMMY)]:
+            members = [unit for unit in units if unit.group in groups]
             x = sum(unit.x + SIDE_NM / 2 for unit in members) / len(members)
             y = sum(unit.y + SIDE_NM / 2 for unit in members) / len(members)
-            assert abs(x - centre[0]) <= pitch_x / 2 and abs(y - centre[1]) <= pitch_y / 2
-            if group != cdac.DUMMY and group > 0:
-                assert abs(x - centre[0]) < 1e-6 and abs(y - centre[1]) < 1e-6
+            assert abs(x - centre[0]) < 1e-6 and abs(y - centre[1]) < 1e-6, groups
 
 
 def test_capm_spacing(geometry):
-    # Units on one plate keep capm.2a, units on different plates capm.11 + capm.3
-    boxes = [(unit.x, unit.y, unit.x + SIDE_NM, unit.y + SIDE_NM, unit.bottom, unit.row)
-             for unit in geometry.units]
+    # Every unit keeps capm.11 + capm.3 from every other, whatever their plates
+    assert layout.UNIT_GAP == 1340 + 140
+    boxes = [(unit.x, unit.y, unit.x + SIDE_NM, unit.y + SIDE_NM) for unit in geometry.units]
     for a, b in itertools.combinations(boxes, 2):
         dx = max(a[0] - b[2], b[0] - a[2], 0)
         dy = max(a[1] - b[3], b[1] - a[3], 0)
         if dx > 3000 or dy > 3000:
             continue
-        gap = max(dx, dy)
-        assert gap >= 840, (a, b)
-        if a[4] != b[4] or a[5] != b[5]:
-            assert gap >= 1480 or "VSS" == a[4] == b[4], (a, b)
+        assert max(dx, dy) >= layout.UNIT_GAP, (a, b)
 
 
 def test_sides_mirror_each_other(geometry):
@@ -200,13 +231,21 @@ def test_every_port_is_labelled_on_metal(geometry):
 
 
 def test_mixed_routes_stay_under_the_plates():
+    # Only the outermost block's line runs on the strip's side, sign 1 up
     upper = layout.mixed_routes(5, 1, 545, 510)
     assert [(route.layer, route.offset) for route in upper] == [
-        ("metal2", 0), ("metal2", -545), ("metal2", 545), ("metal1", 545), ("metal1", -545)]
-    assert [route.outer for route in upper] == [0, -545, 545, 1055, 1565]
+        ("metal2", 545), ("metal2", 0), ("metal2", -545), ("metal1", -545), ("metal1", 0)]
+    assert [route.outer for route in upper] == [545, 0, -545, 1565, 1055]
+    assert [route.jog for route in upper] == [0, 0, 0, 1, 0]
     lower = layout.mixed_routes(5, -1, 545, 510)
-    assert [route.outer for route in lower] == [0, 545, -545, -1055, -1565]
+    assert [route.outer for route in lower] == [-545, 0, 545, -1565, -1055]
     assert layout.mixed_routes(2, 1, 545, 510) == upper[:2]
+
+
+def test_contacts_face_the_strip_of_their_pair():
+    # Row 0 shares its strip with row 1 in the gap above it
+    assert layout.contact_height(SIDE_NM, 0) == SIDE_NM - 240
+    assert layout.contact_height(SIDE_NM, 1) == 240
 
 
 def test_mixed_routes_refuse_a_sixth_block():
@@ -223,11 +262,12 @@ def test_schematic(geometry):
     assert f".subckt sar10_cdac {PORTS}" in lines
     instances = [line for line in lines if line.startswith("X")]
     assert len(instances) == len(geometry.units)
-    assert all(line.endswith("sky130_fd_pr__cap_mim_m3_1 w=1.265 l=1.265")
+    assert all(line.endswith("sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43")
                for line in instances)
     assert sum(1 for line in instances if line.split()[1:3] == ["TOPP", "DP8"]) == 256
     assert sum(1 for line in instances if line.split()[1:3] == ["TOPN", "DN0"]) == 1
     assert sum(1 for line in instances if line.split()[1:3] == ["TOPP", "VSS"]) == 1
+    assert sum(1 for line in instances if line.split()[1:3] == ["DP8", "DP8"]) == 16
     assert " m=" not in text
 
 
@@ -314,9 +354,34 @@ def test_main_wiring_refuses_a_missing_netlist(tmp_path, capsys):
 
 
 def test_main_wiring_prints_per_unit(capsys):
+    # Top plate: 3.0 + 0.25 + 0.5 fF over 1024 units
     assert cdac.main(["--wiring", str(CASES / "cdac_extracted.spice")]) == 0
     out = capsys.readouterr().out
     assert "total" in out and "15.75 fF" in out
+    assert "top plate        3.75 fF   0.0037 fF per binary unit" in out
+
+
+def test_build_refuses_a_route_extracted_from_another_unit(tmp_path, capsys):
+    # 1.425 um is one grid step off the 1.43 um unit that the wiring sizes
+    design = (ROOT / "design" / "sar10.toml").read_text()
+    assert "route_side_um = 1.43\n" in design
+    (tmp_path / "sar10.toml").write_text(design.replace("route_side_um = 1.43\n",
+                                                        "route_side_um = 1.425\n"))
+    assert cdac.main(["--root", str(tmp_path), "--design", str(tmp_path / "sar10.toml"),
+                      "--mim-fit", str(ROOT / "data" / "mim_fit.toml")]) == 1
+    assert "extracted from a 1.425 um unit" in capsys.readouterr().err
+
+
+def test_build_draws_another_unit_when_told(tmp_path):
+    print("drawing a 1.425 um unit in a scratch root")
+    for folder in ("cells", "layout"):
+        (tmp_path / folder).mkdir()
+    cdac.build_cdac(tmp_path, ROOT / "design" / "sar10.toml", ROOT / "data" / "mim_fit.toml",
+                    side_nm=1425)
+    assert "w=1.425 l=1.425" in (tmp_path / "cells" / "sar10_cdac.spice").read_text()
+    with pytest.raises(ValueError, match="multiple of 5 nm"):
+        cdac.build_cdac(tmp_path, ROOT / "design" / "sar10.toml",
+                        ROOT / "data" / "mim_fit.toml", side_nm=1427)
 
 
 def test_top_plate_wiring_within_the_routing_budget():
@@ -330,8 +395,60 @@ def test_top_plate_wiring_within_the_routing_budget():
     assert netlist.is_file(), f"{netlist} is not extracted; run make test first"
     design = read_design(ROOT / "design" / "sar10.toml")
     unit = size_unit_capacitor(design, read_mim_fit(ROOT / "data" / "mim_fit.toml"))
-    split = cdac.wiring_split(netlist.read_text())
-    per_unit = (split["top_ground"] + split["top_top"] + split["top_bottom"]) / 1024
+    per_unit = cdac.top_plate_wiring(cdac.wiring_split(netlist.read_text())) / 1024
     budget = design["unit_capacitor"]["routing_fraction_max"] * unit.winner.capacitance_ff
     print(f"top-plate wiring {per_unit:.4f} fF a unit against {budget:.4f} fF")
     assert per_unit <= budget
+
+
+# Neighbours of every unit
+
+def test_every_unit_sees_the_array_gap_on_every_side():
+    text = (ROOT / "layout" / "sar10_cdac.tcl").read_text()
+    checked = layout.check_neighbours(text, layout.UNIT_GAP)
+    print(f"{checked} units see {layout.UNIT_GAP} nm to each of their four neighbours")
+    assert checked == 1024
+
+
+def test_neighbours_of_a_small_array():
+    text = (CASES / "cdac_neighbours_good.tcl").read_text()
+    assert layout.check_neighbours(text, 1480) == 4
+    gaps = layout.neighbour_gaps(layout.read_units(text))
+    assert set(gaps.values()) == {(1480, 1480, 1480, 1480)}
+
+
+@pytest.mark.parametrize("name, unit, gaps", [
+    # One unit 5 nm to the right: 1485 on its left, 1475 on its right
+    ("cdac_neighbours_shifted.tcl", "XP0_1", (1485, 1475, -1480, -1480)),
+    # The ring column 3.6 um out, as the array was first drawn
+    ("cdac_neighbours_far_ring.tcl", "XP0_0", (3600, 1480, 1480, 1480)),
+    # No dummy beside the unit
+    ("cdac_neighbours_no_dummy.tcl", "XP0_0", (None, 1480, 1480, 1480)),
+])
+def test_neighbours_off_the_gap_fail(name, unit, gaps):
+    text = (CASES / name).read_text()
+    found = layout.neighbour_gaps(layout.read_units(text))
+    print(f"{name}: {unit} sees {found[unit]}")
+    assert found[unit] == gaps
+    with pytest.raises(ValueError, match=unit):
+        layout.check_neighbours(text, 1480)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_neighbour_wins_in_either_order(order):
+    # Two dummies face the left edge, at 1480 and at 1000 nm
+    units = {"XP0_0": (True, (0, 0, 1430, 1430)),
+             "XR0": (False, (-2910, 0, -1480, 1430)),
+             "XR1": (False, (-2430, 0, -1000, 1430))}
+    units = dict(list(units.items())[::order])
+    assert layout.neighbour_gaps(units)["XP0_0"][0] == 1000
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cdac_neighbours_garbled.tcl", "does not paint one mimcap box"),
+    ("cdac_neighbours_empty.tcl", "draws no unit"),
+    ("cdac_neighbours_ring_only.tcl", "no binary unit"),
+])
+def test_neighbours_of_a_bad_tcl_fail(name, message):
+    with pytest.raises(ValueError, match=message):
+        layout.check_neighbours((CASES / name).read_text(), 1480)

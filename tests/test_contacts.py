@@ -196,11 +196,22 @@ def test_garbled_or_open_netlist_fails(case, port, message):
         extracted_terminal_ohm(CASES / case, port)
 
 
-def _extraction_against_kiesa(port):
+@pytest.fixture(scope="module")
+def rc_netlist():
+    """Extract sw_nfet_finger_r400 with wire resistance, as signoff/switches_rc.toml does."""
+    import subprocess
+
+    print("extracting sw_nfet_finger_r400 with wire resistance")
+    done = subprocess.run(["signoff", "extract", "signoff/switches_rc.toml",
+                           "sw_nfet_finger_r400"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return ROOT / "build" / "extracted" / "sw_nfet_finger_r400.spice"
+
+
+def _extraction_against_kiesa(netlist, port):
     """Magic's rc terminal resistance of sw_nfet_finger_r400 and Kiesa's term."""
     import tomllib
 
-    netlist = ROOT / "build" / "extracted" / "sw_nfet_finger_r400.spice"
     rules = read_rules(RULES)
     entry = tomllib.loads(PREDICTIONS.read_text())["sw_nfet_finger_r400"]
     plan = plan_finger(rules, "nfet", round(entry["finger_width_um"] * 1000),
@@ -212,14 +223,13 @@ def _extraction_against_kiesa(port):
     return magic, kiesa
 
 
-def test_rc_extraction_of_the_inner_strip_matches_the_contact_term():
-    # The drain of sw_nfet_finger_r400 is one inner strip; .ci/run extracts it
-    # with signoff/switches_rc.toml before the tests
-    magic, kiesa = _extraction_against_kiesa("D")
+def test_rc_extraction_of_the_inner_strip_matches_the_contact_term(rc_netlist):
+    # The drain of sw_nfet_finger_r400 is one inner strip
+    magic, kiesa = _extraction_against_kiesa(rc_netlist, "D")
     assert abs(magic - kiesa) / kiesa * 100 < EXTRACTION_LIMIT_PCT
 
 
-def test_rc_extraction_of_the_end_strips_matches_the_contact_term():
+def test_rc_extraction_of_the_end_strips_matches_the_contact_term(rc_netlist):
     # The source of sw_nfet_finger_r400 is its two end strips
-    magic, kiesa = _extraction_against_kiesa("S")
+    magic, kiesa = _extraction_against_kiesa(rc_netlist, "S")
     assert abs(magic - kiesa) / kiesa * 100 < EXTRACTION_LIMIT_PCT

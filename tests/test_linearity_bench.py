@@ -313,7 +313,8 @@ def test_msb_spread_over_forty_seeds_matches_the_fit(tmp_path):
     netlist = ROOT / "build" / "extracted" / "sar10_cdac.spice"
     assert netlist.is_file(), f"{netlist} is not extracted; run make test first"
     fit = tomllib.loads((ROOT / "data" / "mim_fit.toml").read_text())
-    side = 1.265 + fit["edge_growth_um"]
+    design = tomllib.loads((ROOT / "design" / "sar10.toml").read_text())
+    side = design["unit_capacitor"]["route_side_um"] + fit["edge_growth_um"]
     expected = fit["coefficient_um"] / side * numpy.sqrt(2) / 16
 
     ratios = []

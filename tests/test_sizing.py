@@ -24,8 +24,8 @@ KTC_FF, KTC_SIDE_UM = 0.360255, 0.274414
 MATCHING_FF, MATCHING_SIDE_UM = 1.444864, 0.699960
 # drawable: capm.1 = 1.0 um, 2 x 1.15^2 = 2.645 fF
 DRAWABLE_FF, DRAWABLE_SIDE_UM = 2.645, 1.0
-# routing: 0.1993 / 0.05 = 3.986 fF, side sqrt(1.993) - 0.15 = 1.261736 um
-ROUTING_FF, ROUTING_SIDE_UM = 3.986, 1.261736
+# routing: 0.2494 / 0.05 = 4.988 fF, side sqrt(2.494) - 0.15 = 1.429232 um
+ROUTING_FF, ROUTING_SIDE_UM = 4.988, 1.429232
 
 SMALL_TECH = """\
 cifoutput
@@ -116,10 +116,8 @@ def test_side_below_edge_growth():
 USED = [("converter", "resolution_bit"), ("converter", "vdd_min_v"),
         ("converter", "temperature_c"), ("noise", "kt_c_lsb_rms"),
         ("linearity", "dnl_limit_lsb"), ("linearity", "dnl_sigma_multiple"),
-        ("unit_capacitor", "routing_fraction_max"), ("unit_capacitor", "route_length_um"),
-        ("unit_capacitor", "route_width_um"),
-        ("unit_capacitor", "route_capacitance_aF_per_um"),
-        ("unit_capacitor", "route_capacitance_fF")]
+        ("unit_capacitor", "routing_fraction_max"),
+        ("unit_capacitor", "route_capacitance_fF"), ("unit_capacitor", "route_side_um")]
 
 
 # A temperature below 0 C is legal, so it is left out of the negative case
@@ -168,9 +166,6 @@ def test_bad_design_tables(design):
     del no_noise["noise"]
     with pytest.raises(sizing.DesignError, match=r"no \[noise\] table"):
         sizing.size_unit_capacitor(no_noise, MIM)
-    with pytest.raises(sizing.DesignError, match="route_extraction_variant"):
-        sizing.size_unit_capacitor(
-            changed(design, "unit_capacitor", "route_extraction_variant", None), MIM)
 
 
 @pytest.mark.parametrize("key", ["coefficient_um", "edge_growth_um", "density_fF_per_um2"])
@@ -183,22 +178,25 @@ def test_bad_mim_value(design, key):
         sizing.size_unit_capacitor(design, dict(MIM, **{key: "0.1"}))
 
 
-@pytest.mark.parametrize("key, nominal", [("route_capacitance_aF_per_um", 99.65),
-                                          ("route_capacitance_fF", 0.1993)])
-@pytest.mark.parametrize("scale, passes",
-                         [(1.009, True), (0.991, True), (1.011, False), (0.989, False)])
-def test_route_capacitance_agreement(design, tech_text, key, nominal, scale, passes):
-    print(f"{key} at {scale} times its value")
-    trial = changed(design, "unit_capacitor", key, nominal * scale)
-    if key == "route_capacitance_aF_per_um":
-        # Keep the per-unit value consistent so only the per-um check is tried
-        trial["unit_capacitor"]["route_capacitance_fF"] = 2.0 * nominal * scale / 1000
+@pytest.mark.parametrize("drawn, passes", [(1.43, True), (1.4325, True), (1.4275, True),
+                                           (1.4326, False), (1.4274, False), (1.435, False),
+                                           (1.425, False)])
+def test_route_side_agreement(design, drawn, passes):
+    # The wiring was extracted at 1.43 um; half a 5 nm grid step either way is the limit
+    print(f"route extracted at 1.43 um, unit drawn at {drawn} um")
     if passes:
-        assert sizing.check_route_capacitance(trial, tech_text) == pytest.approx(
-            trial["unit_capacitor"]["route_capacitance_fF"])
+        assert sizing.check_route_side(design, drawn) == 1.43
     else:
-        with pytest.raises(sizing.DesignError, match="route capacitance"):
-            sizing.check_route_capacitance(trial, tech_text)
+        with pytest.raises(sizing.DesignError, match="extracted from a 1.43 um unit"):
+            sizing.check_route_side(design, drawn)
+
+
+@pytest.mark.parametrize("value, message", [(None, "missing or not a number"),
+                                            ("1.43", "missing or not a number"),
+                                            (0.0, "not a positive number")])
+def test_route_side_missing_or_garbled(design, value, message):
+    with pytest.raises(sizing.DesignError, match=message):
+        sizing.check_route_side(changed(design, "unit_capacitor", "route_side_um", value), 1.43)
 
 
 def test_drc_width_from_kit(tech_text):
@@ -216,22 +214,6 @@ def test_drc_width_scale():
         sizing.drc_width_um(SMALL_TECH.replace("cifoutput", "cifinput"), "capm.1")
     with pytest.raises(KitError, match="no drc section"):
         sizing.drc_width_um(SMALL_TECH.replace("drc", "plowing"), "capm.1")
-
-
-@pytest.mark.parametrize("variant, area, perimeter", [
-    ("orig", 12.37, 40.99), ("hrhc", 16.3, 47.38), ("lrlc", 10.2, 36.05)])
-def test_extraction_capacitance(tech_text, variant, area, perimeter):
-    print(f"metal3 capacitance of extract variant {variant}")
-    assert sizing.extraction_capacitance(tech_text, "allm3", "metal3", variant) \
-        == pytest.approx((area, perimeter))
-
-
-def test_extraction_capacitance_missing(tech_text):
-    print("extract variant and layer that the kit lacks")
-    with pytest.raises(KitError, match="nosuch"):
-        sizing.extraction_capacitance(tech_text, "allm3", "metal3", "nosuch")
-    with pytest.raises(KitError, match="allm9"):
-        sizing.extraction_capacitance(tech_text, "allm9", "metal9", "hrhc")
 
 
 def test_read_design_rejects_bad_files():
