@@ -643,29 +643,29 @@ in ``reports/switches-finger.txt``.
      - Largest error, three corners
      - Margin at ss_2v5_125c
    * - ``sw_nfet_finger_r100``
-     - 5 x 7.86 um
-     - 42.34 um2
-     - 94.93 ohm, 96.38 ohm
-     - 1.50 %
-     - 3.62 %
+     - 5 x 8.79 um
+     - 46.58 um2
+     - 94.62 ohm, 95.10 ohm
+     - 1.02 %
+     - 4.90 %
    * - ``sw_nfet_finger_r400``
-     - 2 x 4.99 um
-     - 14.24 um2
-     - 379.8 ohm, 385.8 ohm
-     - 1.54 %
-     - 3.56 %
+     - 2 x 5.45 um
+     - 15.26 um2
+     - 379.9 ohm, 381.6 ohm
+     - 0.81 %
+     - 4.61 %
    * - ``sw_nfet_finger_r2000``
-     - 1 x 2.08 um
-     - 5.05 um2
-     - 1896 ohm, 1924 ohm
-     - 1.47 %
-     - 3.78 %
+     - 1 x 2.22 um
+     - 5.25 um2
+     - 1896 ohm, 1903 ohm
+     - 0.70 %
+     - 4.86 %
    * - ``sw_pfet_finger_r1000``
-     - 3 x 4.19 um
-     - 18.95 um2
-     - 949.9 ohm, 959.7 ohm
-     - 1.01 %
-     - 4.03 %
+     - 3 x 4.56 um
+     - 20.17 um2
+     - 949.3 ohm, 946.7 ohm
+     - 1.42 %
+     - 5.33 %
 
 The finger switches pass DRC in both decks, LVS and both Ron rows at all
 three corners, and the run ends in ``SIGNOFF PASS``. Two faults prove the
