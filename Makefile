@@ -1,7 +1,9 @@
 # Kiesa build
 
 PYTHON ?= .venv/bin/python
-KIESA ?= .venv/bin/kiesa
+# Run Kiesa as a module, so that a copy of the project runs its own code. The
+# console script of the editable install runs the checkout that made the venv.
+KIESA ?= .venv/bin/python -m kiesa.cli
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LAYOUT_TCL = $(wildcard layout/*.tcl)
@@ -16,6 +18,7 @@ all: views
 views:
 	$(KIESA) build switches
 	$(KIESA) build cdac
+	$(KIESA) build comparator
 
 # GDS from the Magic Tcl
 gds: $(LAYOUT_GDS)

@@ -248,11 +248,19 @@ is the group's weight. The 18 weights drive a behavioural set-and-up SAR
 loop (``kiesa/analysis/sar.py``), which finds all 1023 transition levels
 exactly and prints DNL and INL in LSB of the mean code width. INL is the
 end-point INL, each transition's distance from the straight line through the
-first and the last transition. A missing code counts as DNL -1. The comparator offset of each decision is zero until the
-comparator exists.
+first and the last transition. A missing code counts as DNL -1.
 
-The bench ``linearity_mc`` runs the same deck with the kit's MiM mismatch
-drawn for each of 40 fixed seeds at ss_2v5_125c. It prints ``dnl_pass``, 1
+The same deck also holds the extracted comparator and finds its threshold at
+the common modes of decisions 1, 2, 3, 4 and 10, with the servo of the
+offset bench (see the comparator guide). Decisions 5 to 9 take the
+threshold of decision 10. The loop adds each decision's threshold to its
+input, so the widths of codes 511 and 512 carry o1 - o10 (finding 15 of the
+review of the updated plan).
+
+The bench ``linearity_mc`` runs the same deck with the kit's mismatch drawn
+for each of 40 fixed seeds at ss_2v5_125c. Each seed draws the MiM mismatch
+of the array and the threshold mismatch of the comparator, so the weights
+and the offsets of one sample belong together. It prints ``dnl_pass``, 1
 when every DNL lies within 0.5 LSB and no code is missing.
 
 Results
@@ -300,10 +308,15 @@ The array is 120.76 um by 97.74 um. Sign-off reports 11803 um2 and
 0.24939 fF of wiring a unit, within the 0.2494 fF (5 %) of the 4.988 fF unit
 that this wiring sized.
 
+Without mismatch the comparator's threshold lies 0.21 mV to 0.27 mV above
+zero at every corner and moves by at most 0.063 mV (0.013 LSB) over the
+decisions. The 40 samples of ``linearity_mc`` give DNL from -0.146 LSB to
+0.105 LSB.
+
 The fault ``cdac_missing_msb_unit`` leaves one unit of the P side's MSB
 group out of the array's Magic Tcl. Without mismatch that unit gives a DNL
-of -0.543 LSB at the major carry at ss_2v5_125c. That figure comes from the
-deck of the sign-off run's ``linearity`` bench at that corner, run by
-ngspice on the extracted netlist of the fault's run and read by
-``benches/linearity.py``. Sign-off catches the fault through
-``spec:dnl_yield``, at 0.15 against the 0.95 it needs.
+of -0.555 LSB at the major carry at ss_2v5_125c. That figure comes from the
+deck of seed 1 of the fault's ``linearity_mc`` run with the kit's mismatch
+switched off, run by ngspice on the extracted netlists of the fault's run
+and read by ``benches/linearity.py``. Sign-off catches the fault through
+``spec:dnl_yield``, at 0.1 against the 0.95 it needs.

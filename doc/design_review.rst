@@ -44,10 +44,15 @@ Findings of the plan's review
    * - 3
      - The unbalanced comparator never reaches the simulated netlist
      - serious
-     - Not built yet. The comparator comes with step 4 (the comparator with
-       its noise and offset benches). Its fault will patch the design file
-       and rebuild every view.
-     - None yet. The rows stand in ``signoff/pending``.
+     - Fixed as the plan says. The fault ``comparator_pair_unbalanced``
+       patches ``design/sar10.toml`` so that ``input_p`` is 7.5 um wide
+       against 5 um for ``input_n``, and its build is ``make all``, which
+       writes the schematic, the Magic Tcl and the GDS again. Sign-off then
+       extracts the faulted layout. The layout generator draws the pair
+       unequal, so LVS still matches.
+     - ``signoff run signoff/sar10.toml`` catches it in
+       ``spec:offset_yield`` at 0.025 against the 0.95 it needs, 1 of 40
+       samples at tt_3v3_27c.
    * - 4
      - Capacitor weights read from the netlist carry no mismatch
      - serious
@@ -62,9 +67,13 @@ Findings of the plan's review
    * - 5
      - The last decisions are taken near VDD
      - minor
-     - Not built yet (step 4). The noise and offset benches will run at VDD/2
-       and at the last decision's common mode.
-     - None yet. The rows stand in ``signoff/pending``.
+     - Fixed. The noise bench runs at VDD/2 and at the last decision's
+       common mode and prints the worse. The offset bench finds the
+       threshold at the common modes of decisions 1, 2, 3, 4 and 10 and
+       judges the one of largest magnitude.
+     - ``signoff run signoff/sar10.toml -v`` (``noise_d1_lsb`` and
+       ``noise_d10_lsb`` at each corner), and the runs at every corner and
+       crossing in the comparator guide (Results)
    * - 6
      - Wildcard pending rows hide regressions
      - serious
@@ -90,11 +99,13 @@ Findings of the plan's review
    * - 9
      - The DNL budget leaves out offset against common mode
      - serious
-     - Partly built. The behavioural SAR loop takes one comparator offset a
-       decision. Until the comparator exists (step 4) the offsets are zero,
-       and that gap is a ``kiesa:`` row of ``signoff/pending``.
-     - ``tests/test_sar.py`` feeds the loop one offset a decision. No run
-       with real offsets exists yet.
+     - Fixed. The linearity deck holds the extracted comparator with the
+       array and finds its threshold at decisions 1, 2, 3, 4 and 10 in the
+       same run, so each mismatch sample converts with its own offsets. The
+       budget is now finding 15's.
+     - ``tests/test_linearity_bench.py::test_deck_converts_with_its_own_comparator_mismatch``,
+       and ``signoff run signoff/sar10.toml``, where ``linearity_mc`` gives
+       a dnl_yield of 1 (40 of 40 samples) at ss_2v5_125c
    * - 10
      - Array settling leaves no time for the logic
      - serious
@@ -103,9 +114,10 @@ Findings of the plan's review
    * - 11
      - CI time is budgeted on 8 cores
      - serious
-     - ``.ci/run`` was timed under ``taskset -c 0,1``.
-     - ``bash .ci/run`` on a clean clone under ``taskset -c 0,1`` took
-       210 s before the mismatch-spread test was added.
+     - ``.ci/run`` is timed under ``taskset -c 0,1`` and prints the time of
+       each stage. The time table under finding 16 adds every bench up.
+     - ``bash .ci/run`` on a clean clone under ``taskset -c 0,1`` (CI time
+       table below)
    * - 12
      - A full-scale tone of plus and minus VDD cannot be converted
      - minor
@@ -128,8 +140,9 @@ Findings of the plan's review
      - The fault ``cdac_missing_msb_unit`` is assigned to
        ``spec:dnl_yield``. Without mismatch the missing unit gives DNL
        -0.501 LSB at the major carry, just past the limit, by hand and by
-       the loop. On the drawn array the linearity deck gives -0.543 LSB at
-       ss_2v5_125c.
+       the loop. On the drawn array, with the comparator's offsets, the
+       linearity deck gives -0.555 LSB at ss_2v5_125c (converter guide,
+       Results).
      - ``signoff run signoff/sar10.toml`` (faults check) and
        ``tests/test_sar.py``
 
@@ -137,9 +150,9 @@ Cases of the second review of the plan
 --------------------------------------
 
 The second review read the plan and the specification and simulated
-nothing. Each case below held for the plan as written. None of the parts it
-concerns is built yet, so each stands as a ``kiesa:`` row of
-``signoff/pending`` with the rule that the part must follow.
+nothing. Each case below held for the plan as written. A case whose part is
+not built yet stands as a ``kiesa:`` row of ``signoff/pending`` with the
+rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -169,11 +182,15 @@ concerns is built yet, so each stands as a ``kiesa:`` row of
        integrates over T = C dV/I, so the noise can read about four times
        low.
      - serious
-     - The noise bench injects a white trnoise current at each input pair
-       and latch device, sized from its gm during a noiseless decision with
-       a time step well below the integration time, and fits the S-curve to
-       that. Built with step 4.
-     - ``kiesa:noise_decision_injection``
+     - Built. The noise bench takes the mean gm of each pair and latch
+       device over a noiseless decision of 0.5 LSB, places a random current
+       of 4 k T gamma gm across each in a copy of the extracted netlist,
+       with a 100 ps step against an integration of 4 to 16 ns, and fits an
+       S-curve of 5 levels of 100 decisions. No .noise analysis is run.
+     - ``tests/test_noise.py::test_s_curve_returns_the_injected_input_noise``
+       (4 mV rms placed in series with INP comes back 0.36 % low from 5 levels of 500 decisions) and
+       ``tests/test_noise.py::test_bench_pair_noise_agrees_with_the_hand_calculation``
+       (the pair alone against sqrt(4 k T gamma / (gm T)))
    * - 3
      - The first comparison starts on the clock edge that opens the sampling
        switches. SAMPLE falls at the end of cycle 3 and cycle 4 compares on
@@ -198,6 +215,87 @@ concerns is built yet, so each stands as a ``kiesa:`` row of
      - ``kiesa:waffle_gate_area``. ``kiesa ratios`` shows the case on the
        generated waffle switches, whose extracted gate area is 0.57 to 0.67
        of the drawn one (``reports/ratios.txt``).
+
+Findings of the review of the updated plan
+------------------------------------------
+
+The review of the updated plan found three more gaps. Each row gives the
+fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 15
+     - The budget of 0.13 LSB rms of offset over the ten decisions lets
+       o1 - o10 reach 0.43 LSB, and dnl_yield fails.
+     - serious
+     - Fixed. ``kiesa size`` bounds the spread of o1 - o10 at 0.2 LSB
+       (0.98 mV at 2.5 V) at ss 2.5 V 125 C. The comparator has PMOS
+       release devices, whose firing point is the same at every common
+       mode, and a mirrored tail, so that the latch's share of the offset
+       changes little with the common mode. The offset bench prints
+       ``offset_dK_less_d10_mv`` for K = 1 to 4, and the linearity benches
+       convert each sample with its own offsets.
+     - The offset runs at every corner and crossing in the comparator guide
+       (Results): the largest sigma of oK - o10 is 0.155 mV at ss 2.5 V
+       125 C and 0.300 mV at the ss 2.5 V -40 C crossing. ``signoff run
+       signoff/sar10.toml`` gives a dnl_yield of 1 at ss_2v5_125c.
+   * - 16
+     - The noise and fft short forms alone exceed the CI time.
+     - serious
+     - Each bench's CI form is timed on the extracted netlists under
+       ``taskset -c 0,1`` as it is built, in the table below. The noise
+       S-curve takes 5 levels of 100 decisions at each common mode, with
+       LATCH at a 50 ns period. The plan's 10 ns period would cut off the
+       16 ns decisions of the extracted comparator at ss 2.5 V 125 C. The
+       fft bench is not built yet (step 7).
+     - CI time table below
+   * - 17
+     - The sampling switch exceeds 5.5 V from gate to channel on a
+       full-scale change.
+     - serious
+     - Not built yet. The boosted gate edge of at least 3 ns and the soa
+       bench come with the sampling switch (step 5).
+     - None yet. ``sar10:spec:track_error`` and ``kiesa:sar10_cells`` stand
+       in ``signoff/pending``.
+
+CI time
+~~~~~~~
+
+The time of each bench's CI form comes from ``signoff sim
+signoff/sar10.toml BENCH -j 2`` under ``taskset -c 0,1``, with the CI
+form's samples.
+
+.. list-table:: Benches of the converter, CI form, 2 cores
+   :header-rows: 1
+
+   * - Bench
+     - CI form
+     - Time (s)
+   * - linearity
+     - 3 corners
+     - 19
+   * - linearity_mc
+     - 40 samples at ss 2.5 V 125 C
+     - 166
+   * - offset
+     - 40 samples at tt 3.3 V 27 C
+     - 105
+   * - noise
+     - 3 corners, 2 common modes, 5 levels of 100 decisions
+     - 741
+   * - current
+     - 3 corners at 3.3 V
+     - 14
+   * - all benches
+     -
+     - 1045
 
 Findings of the review of the landed switches
 ----------------------------------------------

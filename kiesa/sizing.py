@@ -298,6 +298,10 @@ def main(argv: list[str]) -> int:
     parser.add_argument("design", help="design file, such as design/sar10.toml")
     parser.add_argument("--mim-fit", default="data/mim_fit.toml",
                         help="MiM fit written by `kiesa fit mim`")
+    parser.add_argument("--device-fit", default="data/device_fit.toml",
+                        help="device fit written by `kiesa fit device`, for the comparator")
+    parser.add_argument("--mismatch-fit", default="data/mismatch_fit.toml",
+                        help="mismatch fit written by `kiesa fit mismatch`, for the comparator")
     args = parser.parse_args(argv)
 
     try:
@@ -317,4 +321,19 @@ def main(argv: list[str]) -> int:
         print(f"{bound.name:<10} {bound.equation}")
     print(f"unit capacitor: {unit.winner.name} wins, {unit.capacitance_ff:.4f} fF, "
           f"{unit.side_um:.4f} um square")
+
+    # Comparator
+    from kiesa.comparator import print_sizing, read_device_fit, size_comparator
+    try:
+        print(f"reading {args.device_fit} and {args.mismatch_fit}", flush=True)
+        result = size_comparator(read_design(args.design), read_device_fit(args.device_fit),
+                                 args.mismatch_fit)
+    except (ValueError, KitError) as error:
+        print(f"kiesa size: {error}", file=sys.stderr)
+        return 1
+    print_sizing(result)
+    if result["missed"]:
+        print(f"kiesa size: the drawn comparator misses {', '.join(result['missed'])}",
+              file=sys.stderr)
+        return 1
     return 0

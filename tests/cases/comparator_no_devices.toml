@@ -1,0 +1,3 @@
+# Comparator design without a device table
+[comparator]
+cell = "sar10_comp"

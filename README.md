@@ -27,10 +27,11 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 |---|---|
 | `kiesa build switches` | sizes the switches of `design/switches.toml` and writes `cells/`, `layout/`, `cells/switch_predictions.toml` and one ron bench a style |
 | `kiesa build cdac` | writes the schematic and Magic Tcl of the capacitor array `sar10_cdac` |
+| `kiesa build comparator` | writes the schematic and Magic Tcl of the comparator `sar10_comp` |
 | `kiesa fit device` | fits k' and Vt of both thick-oxide devices at the three corners and writes `data/device_fit.toml` |
 | `kiesa fit mim` | fits the MiM mismatch coefficient from the kit's Monte Carlo and writes `data/mim_fit.toml` |
 | `kiesa fit mismatch` | fits A_VT and A_beta of both thick-oxide devices from the kit's Monte Carlo and writes `data/mismatch_fit.toml` |
-| `kiesa size design/sar10.toml` | prints each bound on the unit capacitor and which one wins |
+| `kiesa size design/sar10.toml` | prints each bound on the unit capacitor and which one wins, then each bound of the comparator at the searched and the drawn sizes |
 | `kiesa laplace` | solves the waffle gate crossing and prints (W/L)E and (W/L)B, or with `--cut` the crossing of the cut waffle |
 | `kiesa style` | compares the finger, waffle, asymmetric waffle and cut waffle cells for the rule file and picks a style |
 | `kiesa ratios` | extracts every switch and prints Kiesa's W/L beside Magic's |
@@ -44,4 +45,5 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 |---|---|
 | `doc/switches.rst` | the switch library: cells, device fit, sizing, the waffle study and results |
 | `doc/converter.rst` | the converter so far: unit capacitor, capacitor array and linearity benches |
+| `doc/comparator.rst` | the comparator: circuit, ports, sizing, layout, benches, results at every corner and crossing, device mismatch fit and guard-ring check |
 | `doc/design_review.rst` | every finding of the plan's reviews with its fix and the test or run that covers it |
