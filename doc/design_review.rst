@@ -24,7 +24,7 @@ Findings of the plan's review
      - serious
      - Kiesa keeps its own model for the style choice, and the schematic of
        a waffle switch carries the extractor's W and L so that LVS matches.
-       Measured on the generated cells, Magic's W/L is 0.702 to 0.781 of
+       Measured on the generated cells, Magic's W/L is 0.696 to 0.781 of
        Kiesa's (W/L)eff. The Ron items of the waffle switches are ``tool:``
        rows of ``signoff/pending``, and a resistive-sheet model of the drawn
        gate stands in. The kit's poly.11 forbids the gate crossings anyway,
@@ -296,6 +296,30 @@ form's samples.
    * - all benches
      -
      - 1045
+
+The stages of ``.ci/run`` come from its own stage lines, in a run on a
+clean clone with an empty HOME under ``taskset -c 0,1``. The whole run
+takes 39.5 minutes, within the 45 minutes that the plan allows.
+
+.. list-table:: Stages of .ci/run, clean clone, 2 cores
+   :header-rows: 1
+
+   * - Stage
+     - Time (s)
+   * - set-up and build
+     - 50
+   * - extraction and pytest
+     - 503
+   * - guard rings
+     - 1
+   * - sign-off of the switches, five runs
+     - 115
+   * - sign-off of the converter, spec (1202 s) and faults (496 s)
+     - 1698
+   * - comparing committed views with the build
+     - 0
+   * - total
+     - 2367
 
 Findings of the review of the landed switches
 ----------------------------------------------
