@@ -19,6 +19,7 @@ views:
 	$(KIESA) build switches
 	$(KIESA) build cdac
 	$(KIESA) build comparator
+	$(KIESA) build sampling
 
 # GDS from the Magic Tcl
 gds: $(LAYOUT_GDS)

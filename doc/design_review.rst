@@ -37,10 +37,12 @@ Findings of the plan's review
    * - 2
      - The quarter-width fault is not a legal device
      - serious
-     - Not built yet. The bootstrapped switch comes with step 5 of the order
-       of work (the bootstrapped switch with its track bench). Its sizing
-       must keep the switch at least 1.68 um wide.
-     - None yet. The rows stand in ``signoff/pending``.
+     - Fixed. Kiesa's sizing of ``sar10_sample`` bounds the switch at
+       1.68 um or wider, and the drawn switch is 2.06 um, so the fault
+       ``sampling_switch_quarter_width`` draws a legal 0.515 um device. It
+       fails spec:track_error at 13.45 LSB at ss 2.5 V 125 C.
+     - ``tests/test_sampling.py`` (the quarter width is a legal device) and
+       ``signoff run signoff/sar10.toml`` (faults check)
    * - 3
      - The unbalanced comparator never reaches the simulated netlist
      - serious
@@ -88,9 +90,15 @@ Findings of the plan's review
    * - 7
      - The device-voltage bench misses gate-drain stress and full scale
      - serious
-     - Not built yet (step 5, with the bootstrapped switch and its
-       discharge cascode).
-     - None yet. The rows stand in ``signoff/pending``.
+     - Fixed. The soa bench of the sampling switch covers a DC full-scale
+       input on each side, a full-scale change between two samples and a
+       full-scale step in track at the 5 ns edge of the datasheet, and
+       ``kiesa check soa`` holds |Vgs|, |Vgd| and |Vds| of every device to
+       5.5 V, 5.5 V and 10.5 V. The largest is 4.97 V from gate to drain at
+       ff 3.6 V -40 C. The fault ``sampling_cascode_missing`` drives the
+       cascode from SAMPLEB and fails at 7.07 V.
+     - ``tests/test_soa.py``, and the device_voltages row of ``signoff run
+       signoff/sar10.toml`` with its fault
    * - 8
      - ENOB is judged without noise
      - serious
@@ -132,8 +140,14 @@ Findings of the plan's review
    * - 13
      - Track settling counted one side
      - minor
-     - Not built yet (step 5, track bench).
-     - None yet. The rows stand in ``signoff/pending``.
+     - Fixed. The track bench drives both sampling switches with a
+       differential step and reads the held differential sample against the
+       source voltage at the sampling edge, so that both sides' settling,
+       charge injection and feedthrough count. It fits the differential time
+       constant, 9.89 ns at ss 2.5 V 125 C against 10.55 ns from Kiesa's
+       equation for the slower side.
+     - ``signoff run signoff/sar10.toml`` (track_error row) and
+       ``tests/test_sampling.py`` (time constant against the bench)
    * - 14
      - The missing MSB unit sits exactly on the DNL limit
      - note
@@ -197,10 +211,14 @@ rule that the part must follow.
        its high phase, so the preamplifier can fire while the boosted gate
        still conducts and kickback reaches the input.
      - serious
-     - SAMPLE falls at the middle of cycle 3, and the macro states a
-       minimum delay from SAMPLE low to LATCH high. About 144 ns of tracking
-       remains against the 91 ns needed at 11 ns. Built with steps 5 and 6.
-     - ``kiesa:first_decision_timing``
+     - SAMPLE falls at the middle of cycle 3, and the datasheet states a
+       smallest delay from SAMPLE low to LATCH high of 0 ns. The delay bench
+       at ss 2.5 V 125 C, with the comparator connected and firing, shifts
+       the held sample by 0.007 LSB at 0 ns and 0.163 LSB at -5 ns, so the
+       track error still holds 5 ns before the sampling edge and fails at
+       -10 ns.
+     - ``signoff sim signoff/sar10.toml delay --corner ss_2v5_125c``
+       (sampling switch guide, Timing)
    * - 4
      - An extracted waffle switch has about half its drawn gate area. A cell
        with d1 = 0.5 um and d5 = 0.28 um draws 2 (0.78^2 - 0.28^2) = 1.06 um2
@@ -260,10 +278,13 @@ fix and the test or run that covers it.
      - The sampling switch exceeds 5.5 V from gate to channel on a
        full-scale change.
      - serious
-     - Not built yet. The boosted gate edge of at least 3 ns and the soa
-       bench come with the sampling switch (step 5).
-     - None yet. ``sar10:spec:track_error`` and ``kiesa:sar10_cells`` stand
-       in ``signoff/pending``.
+     - Fixed. Kiesa bounds the boosted gate edge to at least 3 ns at ff
+       3.6 V -40 C, and the track bench measures 3.41 ns there. With that
+       edge and a 5 ns input edge, the soa bench gives at most 4.97 V from
+       gate to drain at ff 3.6 V -40 C and 5.25 V at its crossing with high
+       passives.
+     - The soa and track benches of ``signoff run signoff/sar10.toml``, and
+       the crossing runs of the sampling switch guide
 
 CI time
 ~~~~~~~
@@ -293,9 +314,15 @@ form's samples.
    * - current
      - 3 corners at 3.3 V
      - 14
+   * - track
+     - 3 corners
+     - 13
+   * - soa
+     - ff 3.6 V -40 C
+     - 10
    * - all benches
      -
-     - 1045
+     - 1068
 
 The stages of ``.ci/run`` come from its own stage lines, in a run on a
 clean clone with an empty HOME under ``taskset -c 0,1``. The whole run

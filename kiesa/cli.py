@@ -9,15 +9,18 @@ commands:
   build switches     size the switches of design/switches.toml and write their views
   build cdac         size the capacitor array and write its views
   build comparator   write the views of the comparator
+  build sampling     size the bootstrapped sampling switch and write its views
   fit device         fit k' and Vt of the thick-oxide devices at every corner
   fit mim            fit the MiM mismatch coefficient from the kit's Monte Carlo
   fit mismatch       fit A_VT and A_beta of the thick-oxide devices from the kit's Monte Carlo
+  fit body           fit the threshold rise of the sampling switch with its source level
   size DESIGN        print the bounds on the unit capacitor and the winner
   laplace            solve the waffle gate crossing
   style              compare the switch styles for the rule file
   ratios             print Kiesa's W/L beside the extractor's for every switch
   sheet              simulate a drawn waffle gate as a resistive sheet
   check guard-ring CELL  check that every transistor of a cell has a closed tap ring
+  check soa NETLIST CELL WAVEFORM PREFIX  check every device's voltages against the limits
 
 Each command takes --help.
 """
@@ -43,6 +46,10 @@ def command(name):
         from kiesa.cdac import main
     elif name == ("build", "comparator"):
         from kiesa.comparator import main
+    elif name == ("build", "sampling"):
+        from kiesa.sampling import main
+    elif name == ("fit", "body"):
+        from kiesa.body import main
     elif name == ("fit", "device"):
         from kiesa.fit import main
     elif name == ("fit", "mim"):
@@ -61,6 +68,8 @@ def command(name):
         from kiesa.sheet import main
     elif name == ("check", "guard-ring"):
         from kiesa.checks.guard_ring import main
+    elif name == ("check", "soa"):
+        from kiesa.checks.soa import main
     else:
         return None
     return main

@@ -83,41 +83,42 @@ def on_grid(value):
     return abs(value / GRID_UM - round(value / GRID_UM)) < 1e-6
 
 
-def read_devices(design):
-    """Return {name: Device} of the design's comparator, every device legal."""
-    table = design.get(SECTION, {}).get("devices") if isinstance(design.get(SECTION), dict) \
+def read_devices(design, section=SECTION, connections=None):
+    """Return {name: Device} of one block of the design, every device legal."""
+    connections = CONNECTIONS if connections is None else connections
+    table = design.get(section, {}).get("devices") if isinstance(design.get(section), dict) \
         else None
     if not isinstance(table, dict):
-        raise DesignError(f"design has no [{SECTION}.devices] table")
-    unknown = sorted(set(table) - set(CONNECTIONS))
-    missing = sorted(set(CONNECTIONS) - set(table))
+        raise DesignError(f"design has no [{section}.devices] table")
+    unknown = sorted(set(table) - set(connections))
+    missing = sorted(set(connections) - set(table))
     if unknown or missing:
-        raise DesignError(f"comparator devices unknown: {unknown or 'none'}, "
+        raise DesignError(f"{section} devices unknown: {unknown or 'none'}, "
                           f"missing: {missing or 'none'}")
     devices = {}
-    for name in CONNECTIONS:
+    for name in connections:
         entry = table[name]
         if not isinstance(entry, dict):
-            raise DesignError(f"comparator device {name} is not a table")
+            raise DesignError(f"{section} device {name} is not a table")
         kind = entry.get("device")
         if kind not in ("nfet", "pfet"):
-            raise DesignError(f"comparator device {name} is {kind!r}, not nfet or pfet")
-        body = CONNECTIONS[name][3]
+            raise DesignError(f"{section} device {name} is {kind!r}, not nfet or pfet")
+        body = connections[name][3]
         if (kind == "nfet") != (body == "VSS"):
-            raise DesignError(f"comparator device {name} is a {kind} with its body on {body}")
+            raise DesignError(f"{section} device {name} is a {kind} with its body on {body}")
         values = {}
         for key, least in (("w", WIDTH_MIN_UM), ("l", LENGTH_MIN_UM)):
             value = entry.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):
-                raise DesignError(f"comparator device {name}.{key} is missing or not a number")
+                raise DesignError(f"{section} device {name}.{key} is missing or not a number")
             if value < least - 1e-9 or not on_grid(value):
-                raise DesignError(f"comparator device {name}.{key} = {value} um is below "
+                raise DesignError(f"{section} device {name}.{key} = {value} um is below "
                                   f"{least} um or off the {GRID_UM} um grid")
             values[key] = float(value)
         units = entry.get("units")
         if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-            raise DesignError(f"comparator device {name}.units is {units!r}, not a whole "
+            raise DesignError(f"{section} device {name}.units is {units!r}, not a whole "
                               "number of at least 1")
         devices[name] = Device(name, kind, values["w"], values["l"], units)
     return devices

@@ -302,6 +302,8 @@ def main(argv: list[str]) -> int:
                         help="device fit written by `kiesa fit device`, for the comparator")
     parser.add_argument("--mismatch-fit", default="data/mismatch_fit.toml",
                         help="mismatch fit written by `kiesa fit mismatch`, for the comparator")
+    parser.add_argument("--body-fit", default="data/body_fit.toml",
+                        help="body-effect fit written by `kiesa fit body`, for the sampling switch")
     args = parser.parse_args(argv)
 
     try:
@@ -332,8 +334,21 @@ def main(argv: list[str]) -> int:
         print(f"kiesa size: {error}", file=sys.stderr)
         return 1
     print_sizing(result)
-    if result["missed"]:
-        print(f"kiesa size: the drawn comparator misses {', '.join(result['missed'])}",
-              file=sys.stderr)
+    missed = [f"comparator {name}" for name in result["missed"]]
+
+    # Sampling switch
+    from kiesa.sampling import print_sizing as print_sampling
+    from kiesa.sampling import read_fits, size_sampling
+    try:
+        print(f"reading {args.device_fit} and {args.body_fit}", flush=True)
+        sampling = size_sampling(read_design(args.design),
+                                 *read_fits(args.device_fit, args.body_fit))
+    except (ValueError, KitError) as error:
+        print(f"kiesa size: {error}", file=sys.stderr)
+        return 1
+    print_sampling(sampling)
+    missed += [f"sampling switch {name}" for name in sampling["missed"]]
+    if missed:
+        print(f"kiesa size: the drawn design misses {', '.join(missed)}", file=sys.stderr)
         return 1
     return 0

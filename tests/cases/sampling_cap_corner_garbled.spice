@@ -1,0 +1,3 @@
+* A capacitor corner file whose MiM density is a plain number, not nominal plus a shift
+.param sw_cap_mim_ca = 2.23e-15
+.param sw_cap_mim_dw = {1.5e-07+corner_factor*9.5e-08}

@@ -28,15 +28,18 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | `kiesa build switches` | sizes the switches of `design/switches.toml` and writes `cells/`, `layout/`, `cells/switch_predictions.toml` and one ron bench a style |
 | `kiesa build cdac` | writes the schematic and Magic Tcl of the capacitor array `sar10_cdac` |
 | `kiesa build comparator` | writes the schematic and Magic Tcl of the comparator `sar10_comp` |
+| `kiesa build sampling` | writes the schematic and Magic Tcl of the bootstrapped sampling switch `sar10_sample` |
 | `kiesa fit device` | fits k' and Vt of both thick-oxide devices at the three corners and writes `data/device_fit.toml` |
 | `kiesa fit mim` | fits the MiM mismatch coefficient from the kit's Monte Carlo and writes `data/mim_fit.toml` |
 | `kiesa fit mismatch` | fits A_VT and A_beta of both thick-oxide devices from the kit's Monte Carlo and writes `data/mismatch_fit.toml` |
-| `kiesa size design/sar10.toml` | prints each bound on the unit capacitor and which one wins, then each bound of the comparator at the searched and the drawn sizes |
+| `kiesa fit body` | fits the threshold rise of nfet_g5v0d10v5 with its source level at the three corners and writes `data/body_fit.toml` |
+| `kiesa size design/sar10.toml` | prints each bound on the unit capacitor and which one wins, then each bound of the comparator and of the sampling switch at the searched and the drawn sizes |
 | `kiesa laplace` | solves the waffle gate crossing and prints (W/L)E and (W/L)B, or with `--cut` the crossing of the cut waffle |
 | `kiesa style` | compares the finger, waffle, asymmetric waffle and cut waffle cells for the rule file and picks a style |
 | `kiesa ratios` | extracts every switch and prints Kiesa's W/L beside Magic's |
 | `kiesa sheet` | simulates a drawn waffle gate as a resistive sheet in ngspice |
 | `kiesa check guard-ring CELL` | fails a cell of `build/gds` in which a transistor does not sit in a closed, contacted tap ring of its type |
+| `kiesa check soa NETLIST CELL WAVEFORM PREFIX` | fails a cell in which a thick-oxide device of a recorded transient exceeds 5.5 V on \|Vgs\| or \|Vgd\| or 10.5 V on \|Vds\| |
 | `make reports` | writes the short sign-off reports in `reports/` that the guides quote |
 
 ## Documents
@@ -46,4 +49,5 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | `doc/switches.rst` | the switch library: cells, device fit, sizing, the waffle study and results |
 | `doc/converter.rst` | the converter so far: unit capacitor, capacitor array and linearity benches |
 | `doc/comparator.rst` | the comparator: circuit, ports, sizing, layout, benches, results at every corner and crossing, device mismatch fit and guard-ring check |
+| `doc/sampling.rst` | the bootstrapped sampling switch: circuit, ports, sizing, layout, track, delay and device-voltage benches, results at every corner and crossing |
 | `doc/design_review.rst` | every finding of the plan's reviews with its fix and the test or run that covers it |
