@@ -20,6 +20,7 @@ views:
 	$(KIESA) build cdac
 	$(KIESA) build comparator
 	$(KIESA) build sampling
+	$(KIESA) build drivers
 
 # GDS from the Magic Tcl
 gds: $(LAYOUT_GDS)

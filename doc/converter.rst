@@ -3,10 +3,12 @@ Converter
 
 The converter is a 10-bit, 1 MS/s differential SAR ADC with top-plate
 sampling and monotonic set-and-up switching, on one supply of 2.5 V to
-3.6 V that is also its reference. The capacitor array is the first block
-that Kiesa sizes, draws and signs off. The comparator, the bootstrapped
-switches, the group drivers and the top cell follow, and their rows of
-the specification stand open in ``signoff/pending`` until then.
+3.6 V that is also its reference. Kiesa sizes, draws and signs off the
+capacitor array here, the comparator in the comparator guide and the
+bootstrapped sampling switch in the sampling switch guide. The SAR logic
+below runs on its own so far, and the group drivers are sized and signed
+off as cells. The top cell follows, and the rows of the specification that
+need it stand open in ``signoff/pending`` until then.
 
 Unit capacitor
 --------------
@@ -237,6 +239,157 @@ contact to its strip. The strips run to a metal4 trunk for each side in the
 central channel, 3 um from the other side's trunk. The strip beside the
 lone unit's end dummy stops short of the centre column and climbs to the
 strip of the next pair, so that it does not load that one group.
+
+SAR logic
+---------
+
+``rtl/sar_logic.v`` runs one conversion in 16 cycles of the 16 MHz CLK.
+
+.. list-table:: Timing of a conversion
+   :header-rows: 1
+
+   * - Cycles
+     - Outputs
+   * - 1 to the middle of 3
+     - SAMPLE high, 156.25 ns
+   * - 4 to 13
+     - LATCH follows CLK in the high phase, 31.25 ns after SAMPLE falls at
+       first. The logic reads OUTP and OUTN as LATCH falls and then raises
+       the group of the lower side, DN when OUTP won and DP when OUTN won,
+       after each of the first nine decisions.
+   * - 14
+     - CODE takes the ten decisions, MSB first, and VALID is high for one
+       cycle. DP and DN return to VSS.
+   * - 15 and 16
+     - the bottom plates stay at VSS
+
+.. list-table:: Ports of the SAR logic
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Purpose
+   * - CLK
+     - in
+     - 16 MHz clock
+   * - RESET
+     - in
+     - synchronous reset, high; the first conversion starts on the first
+       rising edge after it
+   * - OUTP, OUTN
+     - in
+     - comparator decision
+   * - SAMPLE, LATCH
+     - out
+     - sampling switches and comparator clock
+   * - DP[8:0], DN[8:0]
+     - out
+     - group drivers of each side, high raises the group to VDD
+   * - CODE[9:0], VALID
+     - out
+     - the registered code and its strobe
+
+The stand-alone check ``rtl/sar_logic_tb.v`` runs in Icarus with a
+behavioural comparator and an ideal binary array. It converts inputs half
+an LSB above the lower transitions of codes 0, 1, 511, 512, 513, 1022 and
+1023, and for each it checks the code, ten LATCH pulses, the 156.25 ns
+track window and the 31.25 ns from SAMPLE low to the first LATCH edge.
+``tests/test_sar_logic.py`` runs it, runs it again on a copy with the
+deliberate wrong-side bug of ``tests/faults/sar_logic_wrong_side.patch``,
+which must fail, and lints the logic with Verilator. The benches of the
+whole converter, which run the logic in ngspice through d_cosim, come with
+the top cell.
+
+Group drivers
+-------------
+
+Each group of each side has its own thick-oxide inverter between VDD and
+VSS, the cell ``sar10_driverK`` for group K. Its pull-up raises the
+group's bottom plates in a decision's low phase, and its pull-down returns
+them to VSS in cycles 14 to 16. ``kiesa build drivers`` sizes both devices
+at ss 2.5 V 125 C with the finger on-resistance model of the switches,
+contacts counted, and writes the schematics and Magic Tcl.
+
+The load of group K is its 2^K units at the cap-high corner in series
+with the rest of its side's top plate, plus the wiring of its bottom
+plates from the extracted array. Each pull-up is the narrowest device
+whose time constant into that load is at most the 3.5 ns of the plan's
+array budget. Each pull-down is the narrowest whose time constant is at
+most 22.5 ns, since 8.3 time constants of a full-scale reset fit the three
+cycles of 187.5 ns.
+
+.. list-table:: Group drivers, L = 0.5 um, from ``kiesa build drivers``
+   :header-rows: 1
+
+   * - Group
+     - Load (fF)
+     - Pull-up W (um)
+     - Rise (ns)
+     - Pull-down W (um)
+     - Reset (ns)
+   * - 0
+     - 10.1
+     - 0.42
+     - 0.34
+     - 0.42
+     - 0.11
+   * - 1
+     - 27.2
+     - 0.42
+     - 0.92
+     - 0.42
+     - 0.29
+   * - 2
+     - 39.6
+     - 0.42
+     - 1.33
+     - 0.42
+     - 0.42
+   * - 3
+     - 64.8
+     - 0.42
+     - 2.18
+     - 0.42
+     - 0.69
+   * - 4
+     - 117.7
+     - 0.48
+     - 3.47
+     - 0.42
+     - 1.26
+   * - 5
+     - 217.7
+     - 0.855
+     - 3.50
+     - 0.42
+     - 2.33
+   * - 6
+     - 409.8
+     - 1.52
+     - 3.49
+     - 0.42
+     - 4.38
+   * - 7
+     - 712.7
+     - 2.61
+     - 3.50
+     - 0.42
+     - 7.62
+   * - 8
+     - 1024.9
+     - 3.715
+     - 3.50
+     - 0.42
+     - 10.95
+
+A transient of the MSB driver into its load at ss 2.5 V 125 C fits 3.45 ns
+over the last tenth of its rise, against Kiesa's 3.50 ns
+(``tests/test_drivers.py``). Each driver is one pull-down in a p-tap ring
+and one pull-up in an n-tap ring under four metal3 tracks. DRC in Magic and
+KLayout and LVS in netgen are clean on all nine (``signoff run
+signoff/sar10.toml``). The settling of the top plate after an MSB step, with
+the bridge's timing, comes with the top cell, where the drivers' wiring to
+the array is drawn.
 
 Linearity benches
 -----------------

@@ -117,8 +117,13 @@ Findings of the plan's review
    * - 10
      - Array settling leaves no time for the logic
      - serious
-     - Not built yet (step 6, drivers and the bridge timing).
-     - None yet. The rows stand in ``signoff/pending``.
+     - Partly built. Kiesa sizes each group driver for the 3.5 ns that the
+       plan leaves after 6 ns of logic, bridge and driver input, at ss
+       2.5 V 125 C, and the MSB driver's simulated rise fits 3.45 ns. The
+       MSB step through the drawn driver wiring with the bridge's timing
+       comes with the top cell.
+     - ``tests/test_drivers.py``. ``kiesa:sar10_cells`` stands in
+       ``signoff/pending``.
    * - 11
      - CI time is budgeted on 8 cores
      - serious

@@ -10,6 +10,7 @@ commands:
   build cdac         size the capacitor array and write its views
   build comparator   write the views of the comparator
   build sampling     size the bootstrapped sampling switch and write its views
+  build drivers      size the group drivers of the array and write their views
   fit device         fit k' and Vt of the thick-oxide devices at every corner
   fit mim            fit the MiM mismatch coefficient from the kit's Monte Carlo
   fit mismatch       fit A_VT and A_beta of the thick-oxide devices from the kit's Monte Carlo
@@ -46,6 +47,8 @@ def command(name):
         from kiesa.cdac import main
     elif name == ("build", "comparator"):
         from kiesa.comparator import main
+    elif name == ("build", "drivers"):
+        from kiesa.drivers import main
     elif name == ("build", "sampling"):
         from kiesa.sampling import main
     elif name == ("fit", "body"):

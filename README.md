@@ -17,7 +17,7 @@ The Python dependencies are numpy, scipy, sympy, optuna, spicelib, jinja2 and ma
 
 ## Tools the project needs
 
-Kiesa uses Magic, ngspice 45, netgen and KLayout, with the SKY130 kit `sky130A` under `$PDK_ROOT`.
+Kiesa uses Magic, ngspice 45, netgen and KLayout, with the SKY130 kit `sky130A` under `$PDK_ROOT`. The tests run the SAR logic `rtl/sar_logic.v` in Icarus Verilog and lint it with Verilator.
 
 Sign-off is the `signoff` command, which the project does not contain. It runs DRC in KLayout and Magic, LVS in netgen, extraction and the benches on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of unmet figures and of parts not built yet.
 
@@ -29,6 +29,7 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | `kiesa build cdac` | writes the schematic and Magic Tcl of the capacitor array `sar10_cdac` |
 | `kiesa build comparator` | writes the schematic and Magic Tcl of the comparator `sar10_comp` |
 | `kiesa build sampling` | writes the schematic and Magic Tcl of the bootstrapped sampling switch `sar10_sample` |
+| `kiesa build drivers` | sizes the nine group drivers `sar10_driver0` to `sar10_driver8` and writes their schematics and Magic Tcl |
 | `kiesa fit device` | fits k' and Vt of both thick-oxide devices at the three corners and writes `data/device_fit.toml` |
 | `kiesa fit mim` | fits the MiM mismatch coefficient from the kit's Monte Carlo and writes `data/mim_fit.toml` |
 | `kiesa fit mismatch` | fits A_VT and A_beta of both thick-oxide devices from the kit's Monte Carlo and writes `data/mismatch_fit.toml` |
@@ -47,7 +48,7 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | Document | Contents |
 |---|---|
 | `doc/switches.rst` | the switch library: cells, device fit, sizing, the waffle study and results |
-| `doc/converter.rst` | the converter so far: unit capacitor, capacitor array and linearity benches |
+| `doc/converter.rst` | the converter so far: unit capacitor, capacitor array, SAR logic, group drivers and linearity benches |
 | `doc/comparator.rst` | the comparator: circuit, ports, sizing, layout, benches, results at every corner and crossing, device mismatch fit and guard-ring check |
 | `doc/sampling.rst` | the bootstrapped sampling switch: circuit, ports, sizing, layout, track, delay and device-voltage benches, results at every corner and crossing |
 | `doc/design_review.rst` | every finding of the plan's reviews with its fix and the test or run that covers it |
