@@ -9,7 +9,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL = $(wildcard layout/*.tcl)
 LAYOUT_GDS = $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_TCL))
 
-.PHONY: all views gds test reports clean
+.PHONY: all views gds rtl test reports clean
 
 all: views
 	$(MAKE) gds
@@ -29,6 +29,14 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1 </dev/null
 	@test -s $@ || { cat build/gds/$*.magic.log; echo "Magic wrote no $@"; exit 1; }
+
+# SAR logic as the shared object that d_cosim loads, built by ngspice's vlnggen
+rtl: build/rtl/sar_logic.so
+
+build/rtl/sar_logic.so: rtl/sar_logic.v
+	@mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen ../../rtl/sar_logic.v > vlnggen.log 2>&1
+	@test -s $@ || { cat build/rtl/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # Tests and sign-off
 test:

@@ -6,8 +6,8 @@ sampling and monotonic set-and-up switching, on one supply of 2.5 V to
 3.6 V that is also its reference. Kiesa sizes, draws and signs off the
 capacitor array here, the comparator in the comparator guide and the
 bootstrapped sampling switch in the sampling switch guide. The SAR logic
-below runs on its own so far, and the group drivers are sized and signed
-off as cells. The top cell follows, and the rows of the specification that
+below runs on its own and in ngspice through d_cosim, and the group
+drivers are sized and signed off as cells. The top cell follows, and the rows of the specification that
 need it stand open in ``signoff/pending`` until then.
 
 Unit capacitor
@@ -296,9 +296,31 @@ an LSB above the lower transitions of codes 0, 1, 511, 512, 513, 1022 and
 track window and the 31.25 ns from SAMPLE low to the first LATCH edge.
 ``tests/test_sar_logic.py`` runs it, runs it again on a copy with the
 deliberate wrong-side bug of ``tests/faults/sar_logic_wrong_side.patch``,
-which must fail, and lints the logic with Verilator. The benches of the
-whole converter, which run the logic in ngspice through d_cosim, come with
-the top cell.
+which must fail, and lints the logic with Verilator.
+
+The benches run the same logic in ngspice through d_cosim. ``make rtl``
+builds the shared object ``build/rtl/sar_logic.so`` with ngspice's
+vlnggen script, and ``benches/sar_logic.spice`` wraps it in the subcircuit
+``sar_logic`` with analog ports. The bridges of every bench are stated
+there once:
+
+.. list-table:: Bridges of the SAR logic
+   :header-rows: 1
+
+   * - Bridge
+     - Threshold or levels
+     - Delay or edge
+   * - inputs CLK, RESET, OUTP, OUTN
+     - read at VDD/2
+     - 1 ns delay
+   * - outputs SAMPLE, LATCH, DP, DN, CODE, VALID
+     - VSS and VDD
+     - 1 ns rise and fall
+
+``tests/test_sar_logic.py`` converts the seven codes again through the
+wrapper, with an ideal binary array and a behavioural comparator, and
+checks that each code comes back. The benches of the whole converter come
+with the top cell.
 
 Group drivers
 -------------

@@ -1,6 +1,7 @@
 """Group drivers of the capacitor array"""
 
 import argparse
+import functools
 import math
 import sys
 from dataclasses import dataclass
@@ -73,14 +74,19 @@ def group_load(group, design, corner=SLOW_CORNER):
     return own * (side - own) / side + wiring[group] * 1e-15
 
 
+@functools.cache
+def high_resistances(device):
+    """Contact and sheet resistances of a device at the high resistance corner."""
+    return magic_resistances(device, "high")
+
+
 def device_ron(device_fit, device, width_um, vdd, corner=SLOW_CORNER):
     """Ron of one finger of a driver device at VGS = VDD, contacts counted."""
     values = device_fit[f"{device}_g5v0d10v5"][corner]
     channel = on_resistance(finger_kprime(values, min(max(width_um, values["widths"][0]),
                                                       values["widths"][-1])),
                             values["vt"], vdd, width_um / LENGTH_UM)
-    resistance = magic_resistances(device, "high")
-    return channel + 2 * terminal_resistance(width_um, resistance)
+    return channel + 2 * terminal_resistance(width_um, high_resistances(device))
 
 
 def smallest_width(device_fit, device, load, tau_max, vdd):

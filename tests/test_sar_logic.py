@@ -1,5 +1,6 @@
 """SAR logic tests"""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -51,3 +52,64 @@ def test_logic_passes_verilator_lint():
     result = subprocess.run(["verilator", "--lint-only", "-Wall", str(RTL / "sar_logic.v")],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
+
+
+# The same logic in ngspice through d_cosim
+
+CODES = (0, 1, 511, 512, 513, 1022, 1023)
+LIBRARY = ROOT / "build" / "rtl" / "sar_logic.so"
+
+
+def cosim_deck(codes, vdd=2.5):
+    """Deck of one conversion a code through the bench's bridges into an ideal array."""
+    lsb = vdd / 512
+    period = 1e-6
+
+    # Each input half an LSB above its code's lower transition, set before its SAMPLE
+    points = []
+    for index, code in enumerate(codes):
+        level = vdd / 2 + (code - 512 + 0.5) * lsb / 2
+        start = 0.1e-6 + index * period
+        points += [f"{start:.4e} {level:.6f}", f"{start + period - 1e-9:.4e} {level:.6f}"]
+    negative = [point.split()[0] + f" {vdd - float(point.split()[1]):.6f}" for point in points]
+    lines = ["* d_cosim check of the SAR logic", f".include {ROOT / 'benches' / 'sar_logic.spice'}",
+             f".model switch sw vt={vdd / 2} vh=0.1 ron=100 roff=1e12",
+             f"Vclock clock 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)",
+             f"Vreset reset 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)",
+             f"Vinp inp 0 pwl(0 {vdd / 2} " + " ".join(points) + ")",
+             f"Vinn inn 0 pwl(0 {vdd / 2} " + " ".join(negative) + ")",
+             "Xlogic clock reset outp outn sample latch " + " ".join(f"p{k}" for k in range(8, -1, -1))
+             + " " + " ".join(f"n{k}" for k in range(8, -1, -1)) + " "
+             + " ".join(f"c{k}" for k in range(9, -1, -1))
+             + f" valid sar_logic vdd={vdd} library=\"{LIBRARY}\"",
+             "Sp inp topp sample 0 switch", "Sn inn topn sample 0 switch"]
+
+    # Ideal binary array of 10 fF units, a dummy unit on VSS
+    for side, top in (("p", "topp"), ("n", "topn")):
+        for group in range(9):
+            lines.append(f"C{side}{group} {top} {side}{group} {2 ** group * 10}f")
+        lines.append(f"C{side}d {top} 0 10f")
+
+    # Comparator: the sign of the top plates while LATCH is high, both low otherwise
+    lines += [f"Boutp outp 0 V = v(latch) > {vdd / 2} ? (v(topp) > v(topn) ? {vdd} : 0) : 0",
+              f"Boutn outn 0 V = v(latch) > {vdd / 2} ? (v(topp) > v(topn) ? 0 : {vdd}) : 0",
+              ".control", f"tran 1n {0.25e-6 + len(codes) * period:.4e}",
+              "let code = (" + "+".join(f"v(c{k})*{2 ** k}" for k in range(10)) + f")/{vdd}"]
+    lines += [f"meas tran code_{index} find code when v(valid)={vdd / 2} fall={index + 1}"
+              for index in range(len(codes))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_cosim_converts_the_known_codes(tmp_path):
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} is not built; run make rtl")
+    print("converting seven codes through d_cosim", flush=True)
+    deck = tmp_path / "cosim.cir"
+    deck.write_text(cosim_deck(CODES))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    found = {int(index): round(float(value)) for index, value in
+             re.findall(r"code_(\d+)\s+=\s+([-+0-9.eE]+)", result.stdout)}
+    print(found, flush=True)
+    assert [found.get(index) for index in range(len(CODES))] == list(CODES)

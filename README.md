@@ -17,7 +17,7 @@ The Python dependencies are numpy, scipy, sympy, optuna, spicelib, jinja2 and ma
 
 ## Tools the project needs
 
-Kiesa uses Magic, ngspice 45, netgen and KLayout, with the SKY130 kit `sky130A` under `$PDK_ROOT`. The tests run the SAR logic `rtl/sar_logic.v` in Icarus Verilog and lint it with Verilator.
+Kiesa uses Magic, ngspice 45, netgen and KLayout, with the SKY130 kit `sky130A` under `$PDK_ROOT`. The tests run the SAR logic `rtl/sar_logic.v` in Icarus Verilog, lint it with Verilator and run it in ngspice through d_cosim.
 
 Sign-off is the `signoff` command, which the project does not contain. It runs DRC in KLayout and Magic, LVS in netgen, extraction and the benches on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of unmet figures and of parts not built yet.
 
@@ -41,6 +41,7 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | `kiesa sheet` | simulates a drawn waffle gate as a resistive sheet in ngspice |
 | `kiesa check guard-ring CELL` | fails a cell of `build/gds` in which a transistor does not sit in a closed, contacted tap ring of its type |
 | `kiesa check soa NETLIST CELL WAVEFORM PREFIX` | fails a cell in which a thick-oxide device of a recorded transient exceeds 5.5 V on \|Vgs\| or \|Vgd\| or 10.5 V on \|Vds\| |
+| `make rtl` | builds the SAR logic as the shared object `build/rtl/sar_logic.so` that ngspice's d_cosim loads |
 | `make reports` | writes the short sign-off reports in `reports/` that the guides quote |
 
 ## Documents
