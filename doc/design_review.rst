@@ -330,28 +330,30 @@ form's samples.
      - 1068
 
 The stages of ``.ci/run`` come from its own stage lines, in a run on a
-clean clone with an empty HOME under ``taskset -c 0,1``. The whole run
-takes 39.5 minutes, within the 45 minutes that the plan allows.
+clean clone with an empty HOME under ``taskset -c 0,1``, with nothing else
+running on the machine. The whole run takes 37.4 minutes, within the 45
+minutes that the plan allows, and leaves 7.6 minutes for the power, carry
+and fft benches of the whole converter.
 
 .. list-table:: Stages of .ci/run, clean clone, 2 cores
    :header-rows: 1
 
    * - Stage
      - Time (s)
-   * - set-up and build
-     - 50
+   * - set-up and build, with the SAR logic's shared object
+     - 65
    * - extraction and pytest
-     - 503
+     - 543
    * - guard rings
-     - 1
+     - 2
    * - sign-off of the switches, five runs
-     - 115
-   * - sign-off of the converter, spec (1202 s) and faults (496 s)
-     - 1698
+     - 131
+   * - sign-off of the converter, spec (1089 s) and faults (413 s)
+     - 1502
    * - comparing committed views with the build
      - 0
    * - total
-     - 2367
+     - 2243
 
 Findings of the review of the landed switches
 ----------------------------------------------

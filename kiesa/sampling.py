@@ -229,8 +229,6 @@ def circuit_values(devices, capacitor, design, corner=SLOW_CORNER):
     Both MiM capacitors take the density and edge growth of the corner's
     capacitor corner, which at ss 2.5 V 125 C adds a quarter to a unit.
     """
-    from kiesa.comparator import read_devices as read_comparator
-
     oxide = design_number(design, "comparator", "oxide_fF_per_um2") * 1e-15
     junction = design_number(design, "comparator", "drain_fF_per_um") * 1e-15
 
@@ -248,7 +246,7 @@ def circuit_values(devices, capacitor, design, corner=SLOW_CORNER):
         + junction * (width("gate_switch") + width("discharge_cascode")) \
         + design_number(design, SECTION, "gate_wiring_fF") * 1e-15
 
-    # BOOT node: the junctions of the three PMOS drains off the well and the wiring
+    # BOOT node: its wiring to fixed nodes
     plate = design_number(design, SECTION, "boot_wiring_fF") * 1e-15
 
     # One side's top plate: the array, its wiring, the comparator input and the switch drain
@@ -256,7 +254,7 @@ def circuit_values(devices, capacitor, design, corner=SLOW_CORNER):
     unit = capacitance_from_side(design_number(design, "unit_capacitor", "route_side_um"),
                                  density, growth)
     route = design_number(design, "unit_capacitor", "route_capacitance_fF")
-    pair = read_comparator(design)["input_p"]
+    pair = read_devices(design)["input_p"]
     side = (ARRAY_UNITS * (unit + route)) * 1e-15 + oxide * pair.area_um2 \
         + junction * width("switch")
 
