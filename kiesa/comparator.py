@@ -128,10 +128,10 @@ def instance_name(name, unit):
     return f"X{name.upper()}{unit + 1}"
 
 
-def comparator_schematic(devices, cell, generator=GENERATOR):
-    """Return the SPICE schematic, one kit instance a unit."""
+def instance_groups(stages, devices):
+    """Return the schematic's groups of kit instances, one instance a unit."""
     groups = []
-    for about, members in STAGES:
+    for about, members in stages:
         instances = []
         for name, (drain, gate, source, body) in members:
             device = devices[name]
@@ -141,9 +141,14 @@ def comparator_schematic(devices, cell, generator=GENERATOR):
                                   "device": device.device, "w": f"{device.w:g}",
                                   "l": f"{device.l:g}"})
         groups.append({"about": about, "instances": instances})
+    return groups
+
+
+def comparator_schematic(devices, cell, generator=GENERATOR):
+    """Return the SPICE schematic, one kit instance a unit."""
     template = ENVIRONMENT.get_template("comparator.spice.j2")
     return template.render(generator=generator, cell=cell, ports=" ".join(PORTS),
-                           groups=groups)
+                           groups=instance_groups(STAGES, devices))
 
 
 def build_comparator(root=".", design_path="design/sar10.toml", layout=True):
@@ -325,16 +330,15 @@ PRINTED = ("overdrive", "gain_first", "gain_last", "offset", "difference", "nois
 
 
 @functools.cache
-def compiled(name):
+def compiled(expression):
     """Return the free symbols of an equation and a function of them."""
-    expression = EQUATIONS[name]
     symbols = tuple(sorted(expression.free_symbols, key=lambda symbol: symbol.name))
     return symbols, sp.lambdify(symbols, expression, modules="math")
 
 
-def calculate(name, values):
-    """Return the number of an equation at values, {symbol: number}."""
-    symbols, function = compiled(name)
+def calculate(name, values, equations=None):
+    """Return the number of an equation of equations, the comparator's by default, at values."""
+    symbols, function = compiled((EQUATIONS if equations is None else equations)[name])
     missing = [symbol.name for symbol in symbols if symbol not in values]
     if missing:
         raise ValueError(f"equation {name} lacks {', '.join(missing)}")

@@ -1,7 +1,6 @@
 """Bootstrapped sampling switch sar10_sample"""
 
 import argparse
-import functools
 import math
 import re
 import sys
@@ -12,7 +11,9 @@ import optuna
 import sympy as sp
 
 from kiesa.body import read_body_fit
-from kiesa.comparator import Check, Device, on_grid, read_device_fit, read_devices
+from kiesa.comparator import (Check, Device, instance_groups, on_grid, read_device_fit,
+                              read_devices)
+from kiesa.comparator import calculate as calculate_equation
 from kiesa.contacts import cut_count, magic_resistances, series
 from kiesa.kit import KitError, model_library
 from kiesa.netlist import ENVIRONMENT
@@ -118,23 +119,9 @@ def read_capacitor(design):
 
 # Schematic
 
-def instance_name(name, unit):
-    return f"X{name.upper()}{unit + 1}"
-
-
 def sampling_schematic(devices, capacitor, cell, generator=GENERATOR):
     """Return the SPICE schematic, one kit instance a unit."""
-    groups = []
-    for about, members in STAGES:
-        instances = []
-        for name, (drain, gate, source, body) in members:
-            device = devices[name]
-            for unit in range(device.units):
-                instances.append({"name": instance_name(name, unit), "drain": drain,
-                                  "gate": gate, "source": source, "body": body,
-                                  "device": device.device, "w": f"{device.w:g}",
-                                  "l": f"{device.l:g}"})
-        groups.append({"about": about, "instances": instances})
+    groups = instance_groups(STAGES, devices)
     template = ENVIRONMENT.get_template("sampling.spice.j2")
     return template.render(generator=generator, cell=cell, ports=" ".join(PORTS),
                            groups=groups, top=CAPACITOR_NETS[0], bottom=CAPACITOR_NETS[1],
@@ -191,24 +178,9 @@ EQUATIONS = {"boost": BOOST, "ron": RON, "tau": TAU, "rise": RISE, "fall": FALL,
              "current": CURRENT}
 
 
-@functools.cache
-def compiled(name):
-    """Return the free symbols of an equation and a function of them."""
-    expression = EQUATIONS[name]
-    symbols = tuple(sorted(expression.free_symbols, key=lambda symbol: symbol.name))
-    return symbols, sp.lambdify(symbols, expression, modules="math")
-
-
 def calculate(name, values):
-    """Return the number of an equation at values, {symbol: number}."""
-    symbols, function = compiled(name)
-    missing = [symbol.name for symbol in symbols if symbol not in values]
-    if missing:
-        raise ValueError(f"equation {name} lacks {', '.join(missing)}")
-    result = float(function(*(values[symbol] for symbol in symbols)))
-    if not math.isfinite(result):
-        raise DesignError(f"equation {name} gives {result}")
-    return result
+    """Return the number of a sampling-switch equation at values, {symbol: number}."""
+    return calculate_equation(name, values, EQUATIONS)
 
 
 def terminal_resistance(width_um, resistance):

@@ -264,7 +264,7 @@ HAND = {"tail": 20e-6, "overdrive": 0.125, "transconductance": 160e-6,
 
 @pytest.mark.parametrize("name", list(HAND))
 def test_equation_against_a_hand_calculation(name):
-    values = {symbol: HAND_POINT[symbol.name] for symbol in comparator.compiled(name)[0]}
+    values = {symbol: HAND_POINT[symbol.name] for symbol in comparator.compiled(comparator.EQUATIONS[name])[0]}
     figure = calculate(name, values)
     print(f"{name}: {figure:.6g} against {HAND[name]:.6g} by hand")
     assert figure == pytest.approx(HAND[name], rel=1e-9)
