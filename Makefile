@@ -21,6 +21,7 @@ views:
 	$(KIESA) build comparator
 	$(KIESA) build sampling
 	$(KIESA) build drivers
+	$(KIESA) build top
 
 # GDS from the Magic Tcl
 gds: $(LAYOUT_GDS)
@@ -29,6 +30,10 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.magic.log 2>&1 </dev/null
 	@test -s $@ || { cat build/gds/$*.magic.log; echo "Magic wrote no $@"; exit 1; }
+
+# The top cell reads the GDS of the cells that it places
+SAR10_CELLS = sar10_cdac sar10_sample sar10_comp $(foreach group,0 1 2 3 4 5 6 7 8,sar10_driver$(group))
+build/gds/sar10.gds: $(foreach cell,$(SAR10_CELLS),build/gds/$(cell).gds)
 
 # SAR logic as the shared object that d_cosim loads, built by ngspice's vlnggen
 rtl: build/rtl/sar_logic.so

@@ -6,12 +6,17 @@
 *
 * d_cosim takes the logic's one-bit ports first, in the order that the
 * Verilog declares them, and then its buses, each MSB first.
+
+* Bridge timing, the one place that states it
+.param bridge_delay=1n bridge_edge=1n
+
+* Logic and bridges
 .subckt sar_logic CLK RESET OUTP OUTN SAMPLE LATCH DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2
 + CODE1 CODE0 VALID vdd=2.5 library="build/rtl/sar_logic.so"
 .model logic d_cosim simulation={library}
-.model read adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-.model drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model read adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay}
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise={bridge_edge} t_fall={bridge_edge}
 * ngspice reads node names without case, so the digital nodes take a prefix
 aread [CLK RESET OUTP OUTN] [d_clk d_reset d_outp d_outn] read
 alogic [d_clk d_reset d_outp d_outn] [d_sample d_latch d_valid d_dp8 d_dp7 d_dp6 d_dp5 d_dp4
@@ -23,3 +28,13 @@ adrive [d_sample d_latch d_valid d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1
 + DP1 DP0 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3
 + CODE2 CODE1 CODE0] drive
 .ends sar_logic
+
+* One logic output with the timing of the bridges, for benches that drive a
+* pin without the logic: IN is read at VDD/2 and OUT follows through both
+* bridges, as a pin does after the logic's clock edge
+.subckt bridge_path IN OUT vdd=2.5
+.model read adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay}
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise={bridge_edge} t_fall={bridge_edge}
+aread [IN] [d_in] read
+adrive [d_in] [OUT] drive
+.ends bridge_path

@@ -538,7 +538,14 @@ voltage less its saturation voltage early in the integration. At ss 2.5 V
      - 24.11
 
 The greatest current, 24.11 uA at ff -40 C, leaves 3.6 % of the 25 uA
-budget. The current figures come from ``signoff sim signoff/sar10.toml
+budget. The SAR logic also pulses LATCH once in cycle 16 to clear the
+comparator's tail between conversions (converter guide, SAR logic). A copy
+of the current bench with that eleventh pulse, run once outside CI, gives
+26.03 uA at ff -40 C, 4.1 % over the comparator's share. The row keeps the
+ten decisions that the plan's budget counts, the excess stands as
+``kiesa:comparator_share_with_clearing_pulse`` in ``signoff/pending``, and
+the converter's supply_current row holds the pulse with the rest of the
+cell. The current figures come from ``signoff sim signoff/sar10.toml
 current --at vdd=3.3``, the other rows of this section from the runs named
 above. ``linearity_mc`` of the same sign-off run converts each sample with
 its comparator offsets and gives a dnl_yield of 1 at ss 2.5 V 125 C.

@@ -5,10 +5,10 @@ The converter is a 10-bit, 1 MS/s differential SAR ADC with top-plate
 sampling and monotonic set-and-up switching, on one supply of 2.5 V to
 3.6 V that is also its reference. Kiesa sizes, draws and signs off the
 capacitor array here, the comparator in the comparator guide and the
-bootstrapped sampling switch in the sampling switch guide. The SAR logic
-below runs on its own and in ngspice through d_cosim, and the group
-drivers are sized and signed off as cells. The top cell follows, and the rows of the specification that
-need it stand open in ``signoff/pending`` until then.
+bootstrapped sampling switch in the sampling switch guide. This guide also
+covers the SAR logic, which runs in ngspice through d_cosim, the group
+drivers and the top cell ``sar10`` that joins them all, with the benches
+that convert on its extracted netlist.
 
 Unit capacitor
 --------------
@@ -260,8 +260,11 @@ SAR logic
    * - 14
      - CODE takes the ten decisions, MSB first, and VALID is high for one
        cycle. DP and DN return to VSS.
-   * - 15 and 16
+   * - 15
      - the bottom plates stay at VSS
+   * - 16
+     - LATCH pulses once more, in the high phase, a clearing decision that
+       nothing reads
 
 .. list-table:: Ports of the SAR logic
    :header-rows: 1
@@ -292,11 +295,26 @@ SAR logic
 The stand-alone check ``rtl/sar_logic_tb.v`` runs in Icarus with a
 behavioural comparator and an ideal binary array. It converts inputs half
 an LSB above the lower transitions of codes 0, 1, 511, 512, 513, 1022 and
-1023, and for each it checks the code, ten LATCH pulses, the 156.25 ns
-track window and the 31.25 ns from SAMPLE low to the first LATCH edge.
-``tests/test_sar_logic.py`` runs it, runs it again on a copy with the
-deliberate wrong-side bug of ``tests/faults/sar_logic_wrong_side.patch``,
-which must fail, and lints the logic with Verilator.
+1023, and for each it checks the code, ten LATCH pulses for the decisions,
+one clearing pulse before the next track, the 156.25 ns track window and
+the 31.25 ns from SAMPLE low to the first LATCH edge.
+``tests/test_sar_logic.py`` runs it, and runs it again on copies with the
+deliberate bugs of ``tests/faults/sar_logic_wrong_side.patch``, which
+raises the wrong side, and ``tests/faults/sar_logic_no_clearing.patch``,
+which drops the clearing pulse. Both must fail. The test also lints the
+logic with Verilator.
+
+The clearing pulse of cycle 16 keeps the comparator from carrying one
+conversion into the next. During the last decisions both top plates sit
+near VDD, and the comparator's first-stage tail rises with them. Without
+the pulse the tail keeps 1.1 V through the idle cycles and the track, since
+it floats while LATCH is low, and at ss 2.5 V 125 C it then takes about
+17 ns of the next first decision's 31 ns high phase to discharge. In a
+stream of conversions on the extracted sar10 the first decision was still
+regenerating when LATCH fell on residues of up to +1.5 LSB, and the logic
+read it as 0. The pulse discharges the tail once more before the track, and
+with it the same stream decides every first decision with its residue (carry
+bench).
 
 The benches run the same logic in ngspice through d_cosim. ``make rtl``
 builds the shared object ``build/rtl/sar_logic.so`` with ngspice's
@@ -327,18 +345,28 @@ Group drivers
 
 Each group of each side has its own thick-oxide inverter between VDD and
 VSS, the cell ``sar10_driverK`` for group K. Its pull-up raises the
-group's bottom plates in a decision's low phase, and its pull-down returns
-them to VSS in cycles 14 to 16. ``kiesa build drivers`` sizes both devices
-at ss 2.5 V 125 C with the finger on-resistance model of the switches,
-contacts counted, and writes the schematics and Magic Tcl.
+group's bottom plates in a decision's low phase. Its pull-down returns them
+to VSS in cycles 14 to 16, and it also holds them at VSS while another
+group steps, because each step moves the floating top plate and kicks every
+lower bottom plate through its own units.
+
+``kiesa build drivers`` sizes both devices at ss 2.5 V 125 C with the
+finger on-resistance model of the switches, contacts counted. A step's
+current returns through the top plate's own capacitance to ground and
+through every other group and the pull-down that holds it, so Kiesa takes
+the time constant of a step as the slowest mode of a network with a node
+for each bottom plate and one for the top plate. Each pull-up is the
+narrowest whose step settles within 3.0 ns. That target lies inside the
+plan's 3.5 ns, because the saturated start of each pull-up and the input
+inverter take about 2 ns of the 25 ns that an MSB step has, and a step
+sized to 3.5 ns left 0.6 LSB on the top plate (step bench, below). A faster
+hold lets every pull-up be narrower, so Optuna (seed 12, 40 trials) searches
+the pull-downs' common hold time constant from 0.3 ns to 3.0 ns for the
+least total width.
 
 The load of group K is its 2^K units at the cap-high corner in series
 with the rest of its side's top plate, plus the wiring of its bottom
-plates from the extracted array. Each pull-up is the narrowest device
-whose time constant into that load is at most the 3.5 ns of the plan's
-array budget. Each pull-down is the narrowest whose time constant is at
-most 22.5 ns, since 8.3 time constants of a full-scale reset fit the three
-cycles of 187.5 ns.
+plates from the extracted array.
 
 .. list-table:: Group drivers, L = 0.5 um, from ``kiesa build drivers``
    :header-rows: 1
@@ -346,72 +374,197 @@ cycles of 187.5 ns.
    * - Group
      - Load (fF)
      - Pull-up W (um)
-     - Rise (ns)
+     - Step (ns)
      - Pull-down W (um)
-     - Reset (ns)
+     - Hold (ns)
    * - 0
      - 10.1
      - 0.42
-     - 0.34
+     - 2.55
      - 0.42
      - 0.11
    * - 1
      - 27.2
      - 0.42
-     - 0.92
+     - 2.55
      - 0.42
      - 0.29
    * - 2
      - 39.6
      - 0.42
-     - 1.33
+     - 2.55
      - 0.42
      - 0.42
    * - 3
      - 64.8
      - 0.42
-     - 2.18
+     - 2.56
      - 0.42
      - 0.69
    * - 4
      - 117.7
-     - 0.48
-     - 3.47
+     - 0.575
+     - 3.00
      - 0.42
      - 1.26
    * - 5
      - 217.7
-     - 0.855
-     - 3.50
-     - 0.42
-     - 2.33
+     - 1.01
+     - 3.00
+     - 0.575
+     - 1.73
    * - 6
      - 409.8
-     - 1.52
-     - 3.49
-     - 0.42
-     - 4.38
+     - 1.965
+     - 3.00
+     - 1.025
+     - 1.73
    * - 7
      - 712.7
-     - 2.61
-     - 3.50
-     - 0.42
-     - 7.62
+     - 3.815
+     - 3.00
+     - 1.735
+     - 1.74
    * - 8
      - 1024.9
-     - 3.715
-     - 3.50
-     - 0.42
-     - 10.95
+     - 5.76
+     - 3.00
+     - 2.485
+     - 1.74
 
-A transient of the MSB driver into its load at ss 2.5 V 125 C fits 3.45 ns
-over the last tenth of its rise, against Kiesa's 3.50 ns
+The search chose a hold of 1.74 ns, at 22.725 um of total width. The small
+groups' steps read 2.55 ns, the mode in which the large groups' pull-downs
+restore their plates. A transient of the MSB step through all nine driver
+schematics into the side's capacitances at ss 2.5 V 125 C fits 2.84 ns over
+the top plate's last settling from 99 % to 99.9 %, against Kiesa's 3.00 ns
 (``tests/test_drivers.py``). Each driver is one pull-down in a p-tap ring
 and one pull-up in an n-tap ring under four metal3 tracks. DRC in Magic and
 KLayout and LVS in netgen are clean on all nine (``signoff run
-signoff/sar10.toml``). The settling of the top plate after an MSB step, with
-the bridge's timing, comes with the top cell, where the drivers' wiring to
-the array is drawn.
+signoff/sar10.toml``).
+
+Top cell
+--------
+
+``kiesa build top`` places the cells of the converter in the top cell
+``sar10`` and writes its schematic ``cells/sar10.spice`` and its Magic Tcl
+``layout/sar10.tcl``. It reads the placed cells' boxes and port labels from
+their own Magic Tcl, so the top cell follows any change of a cell.
+
+Each input reaches its side's top plate through a bootstrapped switch
+``sar10_sample``. The two top plates are the array's and the comparator's
+inputs. Each group pin drives an input inverter, a ``sar10_driver0``, whose
+output drives the group's driver, so that a high pin raises the group's
+bottom plates to VDD as the plan's pin table states. The SAR logic is not
+part of the cell.
+
+.. list-table:: Pins of sar10
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Purpose
+   * - VDD, VSS
+     - supply
+     - the only supply, on metal3 rails below the comparator
+   * - VINP, VINN
+     - analog in
+     - differential input, on each sampling switch's VIN track
+   * - SAMPLE
+     - in
+     - bootstrapped switches on while high
+   * - LATCH
+     - in
+     - comparator clock
+   * - DP8 to DP0, DN8 to DN0
+     - in
+     - group drivers of each side, high raises the group to VDD
+   * - OUTP, OUTN
+     - out
+     - comparator decision
+
+Floorplan
+~~~~~~~~~
+
+The array sits in the middle. The P side's driver rows stand left of it
+and the N side's right, one row of input inverter and driver a group, and
+the N side is the mirror image of the P side throughout. Each driver's
+output runs in metal3 to its own metal4 vertical in a channel beside the
+array, and from there in metal2 to its group's metal1 trunk, at a height
+that clears every metal2 line of the array. The sampling switches lie below
+the array, mirrored about its centre, and the comparator lies below them
+with the middle of its input tracks on the centre line. The supply rails
+run below the comparator, and metal4 straps join every cell's supply
+tracks to them.
+
+Each top plate leaves its trunk in metal5, because the array's lower ring
+row joins its dummies with VSS strips in metal3 and metal4 right across the
+centre. Below the array it returns to metal4 and runs down to its
+sampling switch's TOP track and on to the comparator. Both lines reach the
+lower input track, INP, so that they have one length and cross the same
+tracks. ``tests/test_top.py`` checks that every box of a P-side net has
+its mirror image on the N-side net, but for the via that lands each top
+plate on its own input track, since the comparator stacks INN one track
+above INP.
+
+The cell is 240.46 um by 182.52 um. It passes DRC in Magic and KLayout and
+LVS in netgen, and the guard-ring check finds its 144 transistors in closed
+tap rings. Sign-off extracts it with wire resistance (``parasitics =
+"rc"``), since the routing of the drivers and bottom plates is part of the
+array's settling.
+
+Benches of the top cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches below run on the extracted sar10. Those that convert run the
+SAR logic in d_cosim through the bridges of ``benches/sar_logic.spice``,
+and all of them use ngspice's KLU solver on the extracted cell's 1370
+devices and 7087 resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figure
+   * - ``balance``
+     - an AC source on each top plate in hold, 1 MHz, every bottom plate
+       held at VSS by its driver
+     - ``side_difference_ff``, the difference of the two sides' whole
+       top-plate capacitance
+   * - ``step``
+     - an MSB step of the P side through both bridges, the input inverter,
+       the driver and the drawn wiring, at ss 2.5 V 125 C
+     - ``msb_settling_lsb``, the differential top plate 25 ns after DP8
+       crosses VDD/2 against its value 40 ns after it
+   * - ``power``
+     - 4 conversions of a sine of one cycle over the record at 3.3 V
+     - ``avdd_current_ua``, the mean VDD current
+   * - ``carry``
+     - group weights on the extracted sar10 and one conversion near each of
+       the transitions 255 to 257, 511 to 513 and 767 to 769
+     - the transitions' distance from the loop and the widths of codes 255,
+       256, 511, 512, 767 and 768
+
+The power bench's CI form converts 4 samples, against the plan's 16, since
+one extracted conversion takes about 15 s of one core. Its sine visits
+codes near 630, 980, 395 and 45.
+
+The carry bench first measures the 18 group weights on the extracted sar10
+by raising each bottom plate alone for 2.5 ns from a held mid-scale sample,
+forced at the group's labelled node. The first side to step reads its MSB
+about 0.25 % above the second, because the comparator's input pair and tail
+follow the first top plate to rise, so the bench steps each side first once
+and takes the mean. The loop of ``kiesa/analysis/sar.py`` gives every
+transition level from these weights, with the comparator's threshold at
+zero. The bench then converts 0.25 LSB above each of the nine levels. For a
+transition decided at decision d, the conversion takes the decisions before
+d that both codes beside it share, and its top plates' difference as LATCH
+starts to rise for decision d lies above the level by as much as the input
+lies above it. The transition level is the input less that difference. A
+conversion that leaves the transition's path runs once more from an input
+moved by the error seen where it left, or across the residue where the
+comparator decided against it. The bench prints each level, its distance
+from the loop and each code width whose two transitions it located.
 
 Linearity benches
 -----------------
@@ -495,3 +648,133 @@ deck of seed 1 of the fault's ``linearity_mc`` run with the kit's mismatch
 switched off, run by ngspice on the extracted netlists of the fault's run
 and read by ``benches/linearity.py``. Sign-off catches the fault through
 ``spec:dnl_yield``, at 0.1 against the 0.95 it needs.
+
+Results of the top cell
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of the three corners come from ``signoff sim
+signoff/sar10.toml BENCH``, with ``--at vdd=3.3`` for power, on the views
+of this commit. The crossings come from the same benches on a development
+configuration with the corners ss 2.5 V -40 C, ff 2.5 V 125 C, and ss and
+ff with the other corner's passives, run once outside CI. Power there runs
+at the crossing's own 2.5 V.
+
+.. list-table:: Rows of the top cell at the corners of the specification
+   :header-rows: 1
+
+   * - Figure
+     - ss_2v5_125c
+     - tt_3v3_27c
+     - ff_3v6_m40c
+     - Limit
+   * - ``power.avdd_current_ua`` at 3.3 V, 4 conversions
+     - 25.49
+     - 27.48
+     - 29.69
+     - at most 100
+   * - ``balance.side_difference_ff``
+     - 0.138
+     - 0.137
+     - 0.137
+     - at most 0.8
+   * - ``step.msb_settling_lsb``
+     - 0.175
+     -
+     -
+     - at most 0.25
+   * - ``carry.carry_dnl_max_lsb``
+     - -0.008
+     -
+     -
+     - at most 0.5
+   * - ``carry.carry_dnl_min_lsb``
+     - -0.070
+     -
+     -
+     - at least -0.5
+   * - ``carry.carry_difference_lsb``
+     - 0.804
+     -
+     -
+     - the plan's 0.1, ``kiesa:carry_difference``
+   * - ``carry.carry_unlocated``
+     - 1
+     -
+     -
+     - none located off its path, ``kiesa:carry_transitions``
+
+The whole top-plate capacitance of each side is 3415.6 fF and 3415.8 fF at
+ss 2.5 V 125 C, 2765.9 fF and 2766.0 fF at tt and 2223.2 fF and 2223.4 fF at
+ff. Kiesa's model of a side at ss 2.5 V 125 C, the units at the cap-high
+corner and the top plate's own capacitance from the sampling switch's
+sizing, gives 3423.5 fF, 0.2 % above the bench.
+
+The step bench prints the creep of the top plate after the bottom plates
+have settled, 0.284 LSB over the next 360 ns at ss 2.5 V 125 C. It comes
+from the comparator's tail, which keeps charging while LATCH stays low, and
+is not counted in the settling.
+
+The power bench's full form of 16 conversions gives 27.41 uA at tt 3.3 V,
+against 27.48 uA from the 4 conversions of CI. ``tests/test_power.py``
+compares the bench at tt 3.3 V with a hand sum. The array takes
+C_R (C_total - C_R) / C_total VDD squared a side a conversion, with C_R the
+raised part of the side, which for the four codes converted is 2.82 uA. The
+comparator takes 20.43 uA for its ten decisions from the current bench. The
+bench reads 1.18 times their sum of 23.25 uA, since it also holds the
+clearing pulse, the bootstrap, the sampling switches' clock inverters and
+the drivers.
+
+The carry bench at ss 2.5 V 125 C locates 8 of its 9 transitions. Codes
+255, 256, 511, 512 and 768 are 0.975, 0.963, 0.953, 0.930 and 0.992 LSB
+wide. The transitions near a quarter of full scale lie 0.52 LSB to
+0.80 LSB inside the loop's, +0.55 to +0.80 LSB at 255 to 257 and -0.52 to
+-0.68 LSB at 768 and 769, so each side's MSB step in a conversion there is
+smaller than its weight from a held mid-scale sample. Transition 767 is not
+located, since the second decision after the N side's MSB step took 1 on a
+residue of -0.58 LSB. At the crossing ff 2.5 V 125 C the mirror case leaves
+transition 257 unlocated, the second decision after the P side's MSB step
+taking 0 on +0.55 LSB, so the decision after an MSB step favours the side
+that did not step. The loop over every code with the bench's weights
+gives DNL from -0.339 LSB to +0.027 LSB and INL within +/-0.327 LSB, with
+no missing code. The two misses stand in ``signoff/pending`` as
+``kiesa:carry_difference`` and ``kiesa:carry_transitions`` with these
+findings.
+
+.. list-table:: Crossings, run once outside CI
+   :header-rows: 1
+
+   * - Figure
+     - ss 2.5 V -40 C
+     - ff 2.5 V 125 C
+     - ss, low passives
+     - ff, high passives
+   * - ``step.msb_settling_lsb``
+     - 0.058
+     - 0.111
+     - 0.118
+     - 0.037
+   * - ``power.avdd_current_ua`` at 2.5 V
+     - 18.06
+     - 16.44
+     -
+     -
+   * - ``carry.carry_dnl_max_lsb``
+     - 0.005
+     - 0.011
+     -
+     -
+   * - ``carry.carry_dnl_min_lsb``
+     - -0.075
+     - -0.105
+     -
+     -
+   * - ``carry.carry_difference_lsb``
+     - 1.111
+     - 1.081
+     -
+     -
+   * - ``carry.carry_unlocated``
+     - 0
+     - 1
+     -
+     -

@@ -102,8 +102,8 @@ Findings of the plan's review
    * - 8
      - ENOB is judged without noise
      - serious
-     - Not built yet (step 6, the whole converter with its fft bench).
-     - None yet. The rows stand in ``signoff/pending``.
+     - Not built yet (step 7, the fft bench of the whole converter).
+     - None yet. The row stands in ``signoff/pending``.
    * - 9
      - The DNL budget leaves out offset against common mode
      - serious
@@ -117,13 +117,18 @@ Findings of the plan's review
    * - 10
      - Array settling leaves no time for the logic
      - serious
-     - Partly built. Kiesa sizes each group driver for the 3.5 ns that the
-       plan leaves after 6 ns of logic, bridge and driver input, at ss
-       2.5 V 125 C, and the MSB driver's simulated rise fits 3.45 ns. The
-       MSB step through the drawn driver wiring with the bridge's timing
-       comes with the top cell.
-     - ``tests/test_drivers.py``. ``kiesa:sar10_cells`` stands in
-       ``signoff/pending``.
+     - Fixed. Kiesa sizes each group's step, counting the return of its
+       current through the other groups' pull-downs, to 3.0 ns at ss 2.5 V
+       125 C, inside the plan's 3.5 ns, since the pull-ups' saturated start
+       and the input inverter take about 2 ns. The step bench drives an MSB
+       step through both bridges, the input inverter, the driver and the
+       drawn wiring of the extracted sar10 and leaves 0.175 LSB on the top
+       plate 25 ns after the pin's edge. Sized to 3.5 ns with the return
+       path, the same bench left 0.61 LSB, and with pull-downs sized for
+       the reset alone 1.55 LSB.
+     - ``tests/test_drivers.py`` (MSB step through the nine driver
+       schematics) and the msb_settling row of ``signoff run
+       signoff/sar10.toml``
    * - 11
      - CI time is budgeted on 8 cores
      - serious
@@ -137,7 +142,7 @@ Findings of the plan's review
      - Partly built. The linearity bench takes its LSB from the measured
        weights, which include the top-plate parasitic, so the measured
        range is known. The fft bench at -0.5 dB of that range comes with
-       step 6.
+       step 7.
      - The post script of ``linearity`` prints the measured LSB, 4.829 mV
        at ss_2v5_125c against VDD/512 = 4.883 mV (``signoff run
        signoff/sar10.toml -v``). The fft row stands as
@@ -190,10 +195,16 @@ rule that the part must follow.
        the widths of codes 511 and 512 without moving any transition that
        the carry bench compares.
      - serious
-     - The carry bench also measures the transitions just below and above
-       each carry it checks (511, 512 and 513, and so on), and holds the
-       resulting code widths to the DNL rows. Built with step 6.
-     - ``kiesa:carry_code_widths``
+     - Built. The carry bench locates transitions 255 to 257, 511 to 513
+       and 767 to 769 from transistor-level conversions with the SAR logic
+       in d_cosim and holds the widths of codes 255, 256, 511, 512, 767 and
+       768 to the DNL rows. At ss 2.5 V 125 C it locates 8 of the 9, and the
+       widths it measures give DNL from -0.070 LSB to -0.008 LSB. The one
+       it misses stands open, since the decision after an MSB step took 1
+       on a residue of -0.58 LSB.
+     - the carry rows of ``signoff run signoff/sar10.toml`` and
+       ``tests/test_carry.py``; ``kiesa:carry_transitions`` and
+       ``kiesa:carry_difference`` stand in ``signoff/pending``
    * - 2
      - The .noise analysis needs a DC operating point that a dynamic
        preamplifier never has, so the bench must invent a bias. A pair held
@@ -325,9 +336,21 @@ form's samples.
    * - soa
      - ff 3.6 V -40 C
      - 10
+   * - balance, on the extracted sar10
+     - 3 corners
+     - 16
+   * - step, on the extracted sar10
+     - ss 2.5 V 125 C
+     - 23
+   * - power, on the extracted sar10
+     - 3 corners at 3.3 V, 4 conversions each
+     - 141
+   * - carry, on the extracted sar10
+     - ss 2.5 V 125 C, 9 transitions
+     - 220
    * - all benches
      -
-     - 1068
+     - 1468
 
 The stages of ``.ci/run`` come from its own stage lines, in a run on a
 clean clone with an empty HOME under ``taskset -c 0,1``, with nothing else
@@ -478,3 +501,65 @@ the fix and the test or run that covers it.
      - note
      - The guide states that INL is the end-point INL.
      - ``kiesa/analysis/sar.py`` (``linearity``)
+
+Findings of the top cell's benches
+----------------------------------
+
+The benches of the extracted sar10 found four gaps. Each row gives the fix
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The drivers' pull-downs were sized for the reset alone, 22.5 ns,
+       but each step kicks every lower bottom plate through the top plate,
+       and the current of a step returns through the other groups'
+       pull-downs. An MSB step left 1.55 LSB on the top plate 25 ns after
+       the pin's edge.
+     - serious
+     - Kiesa takes a step's time constant from a network of every bottom
+       plate and the top plate, searches the pull-downs' common hold time
+       constant with Optuna, and sizes each step to 3.0 ns inside the
+       plan's 3.5 ns. The step bench leaves 0.175 LSB.
+     - ``tests/test_drivers.py`` and the msb_settling row of ``signoff run
+       signoff/sar10.toml``
+   * - T2
+     - In a stream of conversions the comparator's first decision was
+       still regenerating when LATCH fell, on residues of up to +1.5 LSB at
+       ss 2.5 V 125 C, because its first-stage tail kept the charge of the
+       last decisions' high common mode.
+     - serious
+     - The SAR logic pulses LATCH once more in cycle 16, a clearing
+       decision that nothing reads, so the tail discharges before each
+       track. With the pulse the comparator draws 26.03 uA at ff -40 C,
+       over its 25 uA share, which stands as
+       ``kiesa:comparator_share_with_clearing_pulse`` in
+       ``signoff/pending``.
+     - ``tests/test_sar_logic.py`` with the deliberate missing-pulse bug,
+       and the carry bench of ``signoff run signoff/sar10.toml``
+   * - T3
+     - The carry bench's weights depended on which side stepped first: the
+       first side's MSB read 0.25 % above the second's, as the
+       comparator's input pair and tail follow the first top plate to
+       rise. The loop then showed DNL -0.63 LSB at code 512 that the
+       converter does not have.
+     - serious
+     - The bench steps each group alone from a held mid-scale sample,
+       each side first once, and takes the mean of the two runs.
+     - ``tests/test_carry.py`` (weights of single steps and their mean)
+   * - T4
+     - Two sampling switches, the comparator and the routing load the top
+       plates, and the sides must stay within 0.8 fF of each other.
+     - serious
+     - The top cell routes the sides as mirror images, and the balance
+       bench prints both sides' whole top-plate capacitance. They differ
+       by 0.137 fF at every corner.
+     - ``tests/test_top.py`` (mirror images) and the side_balance row of
+       ``signoff run signoff/sar10.toml``

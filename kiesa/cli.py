@@ -11,6 +11,7 @@ commands:
   build comparator   write the views of the comparator
   build sampling     size the bootstrapped sampling switch and write its views
   build drivers      size the group drivers of the array and write their views
+  build top          place the converter's cells and write the top cell's views
   fit device         fit k' and Vt of the thick-oxide devices at every corner
   fit mim            fit the MiM mismatch coefficient from the kit's Monte Carlo
   fit mismatch       fit A_VT and A_beta of the thick-oxide devices from the kit's Monte Carlo
@@ -51,6 +52,8 @@ def command(name):
         from kiesa.drivers import main
     elif name == ("build", "sampling"):
         from kiesa.sampling import main
+    elif name == ("build", "top"):
+        from kiesa.top import main
     elif name == ("fit", "body"):
         from kiesa.body import main
     elif name == ("fit", "device"):

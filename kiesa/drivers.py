@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from kiesa.comparator import read_devices as read_block
 from kiesa.contacts import magic_resistances
 from kiesa.fit import read_fit
@@ -44,21 +46,33 @@ class Driver:
     pfet_w: float
     nfet_w: float
     load_fF: float
-    rise_ns: float
-    fall_ns: float
+    step_ns: float
+    hold_ns: float
 
     @property
     def cell(self):
         return f"sar10_driver{self.group}"
 
 
-def group_load(group, design, corner=SLOW_CORNER):
-    """Bottom-plate load of one group in F: the group in series with the rest of its side.
+@dataclass(frozen=True)
+class Side:
+    """Capacitances of one side at a corner, in F: the unit, the top plate's own
+    capacitance to ground (parasitic, switch, comparator and the dummy unit) and
+    each group's bottom-plate wiring."""
+    unit: float
+    top: float
+    wiring: tuple
 
-    The group's units at the corner's capacitor corner see the other units,
-    the switch and the comparator of the side through the floating top
-    plate, and the wiring of the bottom plate adds to ground.
-    """
+    def group(self, group):
+        return 2 ** group * self.unit
+
+    @property
+    def total(self):
+        return (2 ** GROUPS - 1) * self.unit + self.top
+
+
+def read_side(design, corner=SLOW_CORNER):
+    """The side's capacitances at the corner's capacitor corner."""
     density, growth = mim_corner(CAPACITOR_CORNERS[corner])
     unit = capacitance_from_side(design_number(design, "unit_capacitor", "route_side_um"),
                                  density, growth) * 1e-15
@@ -70,8 +84,47 @@ def group_load(group, design, corner=SLOW_CORNER):
             and math.isfinite(value) and value >= 0 for value in wiring):
         raise DesignError(f"{SECTION}.bottom_wiring_fF must give {GROUPS} numbers of fF, "
                           "group 0 first")
-    own = 2 ** group * unit
-    return own * (side - own) / side + wiring[group] * 1e-15
+    top = side - (2 ** GROUPS - 1) * unit
+    if top <= 0:
+        raise DesignError(f"the side's {side * 1e15:.1f} fF is less than its units")
+    return Side(unit, top, tuple(value * 1e-15 for value in wiring))
+
+
+def group_load(group, design, corner=SLOW_CORNER):
+    """Bottom-plate load of one group in F: the group in series with the rest of its side.
+
+    The group's units at the corner's capacitor corner see the other units,
+    the switch and the comparator of the side through the floating top
+    plate, and the wiring of the bottom plate adds to ground.
+    """
+    side = read_side(design, corner)
+    own = side.group(group)
+    return own * (side.total - own) / side.total + side.wiring[group]
+
+
+def step_time_constant(group, up_conductance, holds, side):
+    """Slowest time constant in s of the top plate after a step of one group.
+
+    The current that raises the group's bottom plate returns through the
+    top plate's own capacitance to ground and through every other group's
+    units and the pull-down that holds it at VSS. The network has a node for
+    each bottom plate and one for the top plate. holds gives each group's
+    pull-down conductance; the stepping group's own is not used.
+    """
+    nodes = GROUPS + 1
+    capacitance = numpy.zeros((nodes, nodes))
+    conductance = numpy.zeros((nodes, nodes))
+    capacitance[GROUPS, GROUPS] = side.total
+    for other in range(GROUPS):
+        own = side.group(other)
+        capacitance[other, other] = own + side.wiring[other]
+        capacitance[other, GROUPS] = capacitance[GROUPS, other] = -own
+        conductance[other, other] = up_conductance if other == group else holds[other]
+    rates = numpy.linalg.eigvals(numpy.linalg.solve(capacitance, conductance)).real
+    rates = rates[rates > 0]
+    if len(rates) < GROUPS:
+        raise DesignError(f"group {group} leaves a bottom plate with no path to settle")
+    return 1 / rates.min()
 
 
 @functools.cache
@@ -89,32 +142,104 @@ def device_ron(device_fit, device, width_um, vdd, corner=SLOW_CORNER):
     return channel + 2 * terminal_resistance(width_um, high_resistances(device))
 
 
-def smallest_width(device_fit, device, load, tau_max, vdd):
-    """Smallest width on the grid whose Ron times the load meets the time constant."""
-    steps = round(WIDTH_MIN_UM / GRID_UM)
-    while steps * GRID_UM <= WIDTH_MAX_UM + 1e-9:
-        width = round(steps * GRID_UM, 3)
-        if device_ron(device_fit, device, width, vdd) * load <= tau_max:
-            return width
-        steps += 1
-    raise DesignError(f"no {device} up to {WIDTH_MAX_UM} um drives {load * 1e15:.1f} fF "
-                      f"within {tau_max * 1e9:g} ns")
+def device_conductance(device_fit, device, width_um, vdd):
+    return 1 / device_ron(device_fit, device, width_um, vdd)
+
+
+def smallest_width(device_fit, device, meets, vdd):
+    """Smallest width on the grid for which meets(conductance) holds, by bisection.
+
+    meets must hold from some width on and at every wider one.
+    """
+    low = round(WIDTH_MIN_UM / GRID_UM)
+    high = round(WIDTH_MAX_UM / GRID_UM)
+    if not meets(device_conductance(device_fit, device, high * GRID_UM, vdd)):
+        raise DesignError(f"no {device} up to {WIDTH_MAX_UM} um meets its time constant")
+    if meets(device_conductance(device_fit, device, low * GRID_UM, vdd)):
+        return round(low * GRID_UM, 3)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if meets(device_conductance(device_fit, device, middle * GRID_UM, vdd)):
+            high = middle
+        else:
+            low = middle
+    return round(high * GRID_UM, 3)
+
+
+def size_for_hold(design, device_fit, hold_max, side=None):
+    """Drivers whose pull-downs each hold their group within hold_max, in s.
+
+    Each pull-up is then the narrowest whose group's step settles the top
+    plate within the array's time constant, counting the return path
+    through the other groups' pull-downs.
+    """
+    vdd = design_number(design, "converter", "vdd_min_v")
+    step_max = step_target(design) * 1e-9
+    side = side or read_side(design)
+    loads = [group_load(group, design) for group in range(GROUPS)]
+    pulldowns = [smallest_width(device_fit, "nfet",
+                                lambda conductance, load=load: load / conductance <= hold_max,
+                                vdd) for load in loads]
+    holds = [device_conductance(device_fit, "nfet", width, vdd) for width in pulldowns]
+    drivers = []
+    for group in range(GROUPS):
+        pullup = smallest_width(
+            device_fit, "pfet",
+            lambda conductance: step_time_constant(group, conductance, holds, side) <= step_max,
+            vdd)
+        up = device_conductance(device_fit, "pfet", pullup, vdd)
+        drivers.append(Driver(group, pullup, pulldowns[group], loads[group] * 1e15,
+                              step_time_constant(group, up, holds, side) * 1e9,
+                              loads[group] / holds[group] * 1e9))
+    return drivers
+
+
+def step_target(design):
+    """Sizing target of a step in ns, refused past the plan's array time constant."""
+    bound = design_number(design, "settling", "array_time_constant_max_ns")
+    target = design_number(design, SECTION, "step_time_constant_ns")
+    if not 0 < target <= bound:
+        raise DesignError(f"{SECTION}.step_time_constant_ns is {target:g} ns, outside 0 to the "
+                          f"{bound:g} ns of settling.array_time_constant_max_ns")
+    return target
+
+
+def total_width(drivers):
+    return sum(driver.pfet_w + driver.nfet_w for driver in drivers)
 
 
 def size_drivers(design, device_fit):
-    """Size the inverter of every group at ss, 2.5 V, 125 C."""
-    vdd = design_number(design, "converter", "vdd_min_v")
-    rise_max = design_number(design, "settling", "array_time_constant_max_ns") * 1e-9
-    fall_max = design_number(design, SECTION, "reset_time_constant_max_ns") * 1e-9
-    drivers = []
-    for group in range(GROUPS):
-        load = group_load(group, design)
-        pfet = smallest_width(device_fit, "pfet", load, rise_max, vdd)
-        nfet = smallest_width(device_fit, "nfet", load, fall_max, vdd)
-        drivers.append(Driver(group, pfet, nfet, load * 1e15,
-                              device_ron(device_fit, "pfet", pfet, vdd) * load * 1e9,
-                              device_ron(device_fit, "nfet", nfet, vdd) * load * 1e9))
-    return drivers
+    """Size the inverter of every group at ss, 2.5 V, 125 C.
+
+    The pull-up raises its group, and the pull-down resets it in cycles 14
+    to 16 and holds it at VSS while another group's step moves the top
+    plate. A faster hold lets every pull-up be narrower, so Optuna searches
+    the pull-downs' common hold time constant, up to the tighter of the
+    array's and the reset's bounds, for the least total width.
+    """
+    import optuna
+
+    step_max = step_target(design) * 1e-9
+    reset_max = design_number(design, SECTION, "reset_time_constant_max_ns") * 1e-9
+    hold_min = design_number(design, SECTION, "hold_time_constant_min_ns") * 1e-9
+    trials = int(design_number(design, SECTION, "trials"))
+    seed = int(design_number(design, SECTION, "seed"))
+    side = read_side(design)
+
+    def objective(trial):
+        hold = trial.suggest_float("hold_ns", hold_min * 1e9, min(step_max, reset_max) * 1e9)
+        try:
+            return total_width(size_for_hold(design, device_fit, hold * 1e-9, side))
+        except DesignError:
+            return float("inf")
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=seed))
+    study.optimize(objective, n_trials=trials)
+    if not math.isfinite(study.best_value):
+        raise DesignError(f"no hold time constant in {trials} trials lets every group settle")
+    hold = study.best_params["hold_ns"] * 1e-9
+    return size_for_hold(design, device_fit, hold, side)
 
 
 def driver_schematic(driver, generator=GENERATOR):
@@ -128,15 +253,21 @@ def driver_schematic(driver, generator=GENERATOR):
 
 def print_drivers(drivers, design):
     """Print each group's load, widths and time constants beside their bounds."""
-    rise_max = design_number(design, "settling", "array_time_constant_max_ns")
-    fall_max = design_number(design, SECTION, "reset_time_constant_max_ns")
-    print(f"group drivers at ss 2.5 V 125 C, rise at most {rise_max:g} ns, reset at most "
-          f"{fall_max:g} ns:")
-    print(f"  {'group':>5} {'load fF':>8} {'pfet W':>7} {'rise ns':>8} {'nfet W':>7} "
-          f"{'reset ns':>8}")
+    bound = design_number(design, "settling", "array_time_constant_max_ns")
+    step_max = step_target(design)
+    reset_max = design_number(design, SECTION, "reset_time_constant_max_ns")
+    hold_min = design_number(design, SECTION, "hold_time_constant_min_ns")
+    hold = max(driver.hold_ns for driver in drivers)
+    print(f"group drivers at ss 2.5 V 125 C, total width {total_width(drivers):.3f} um, "
+          f"steps sized to {step_max:g} ns against the {bound:g} ns bound")
+    print(f"  longest hold {hold:.3f} ns, searched from {hold_min:g} ns to "
+          f"{min(step_max, reset_max):g} ns")
+    print(f"  {'group':>5} {'load fF':>8} {'pfet W':>7} {'step ns':>8} {'target':>6} "
+          f"{'nfet W':>7} {'hold ns':>8}")
     for driver in drivers:
         print(f"  {driver.group:>5} {driver.load_fF:>8.1f} {driver.pfet_w:>7.3f} "
-              f"{driver.rise_ns:>8.3f} {driver.nfet_w:>7.3f} {driver.fall_ns:>8.3f}")
+              f"{driver.step_ns:>8.3f} {step_max:>6g} {driver.nfet_w:>7.3f} "
+              f"{driver.hold_ns:>8.3f}")
 
 
 def build_drivers(root=".", design_path="design/sar10.toml", fit_path="data/device_fit.toml",

@@ -7,6 +7,11 @@
 // the group of the lower side rises to VDD: DN when OUTP won, DP when OUTN
 // won. Cycle 14 registers CODE, and the bottom plates return to VSS for
 // the next conversion.
+//
+// LATCH also pulses once in cycle 16, a decision that nothing reads. Without
+// it the comparator's first-stage tail keeps the charge of the last, high
+// common-mode decisions through the idle cycles and the track, and the next
+// conversion's first decision is still regenerating when LATCH falls.
 
 `timescale 1ns / 1ps
 
@@ -36,7 +41,10 @@ module sar_logic (
     reg track_open;
     reg track_kept;
 
-    assign LATCH = CLK & deciding;
+    // Clearing pulse of cycle 16, changed only while CLK is low
+    reg clearing;
+
+    assign LATCH = CLK & (deciding | clearing);
     assign SAMPLE = track_open & track_kept;
 
     // Cycle counter and the rising edge of the track window
@@ -56,11 +64,13 @@ module sar_logic (
         if (RESET) begin
             track_kept <= 1'b0;
             deciding   <= 1'b0;
+            clearing   <= 1'b0;
         end else begin
             // Close the switches in the middle of cycle 3
             track_kept <= (cycle == 4'd15) || (cycle == 4'd0) || (cycle == 4'd1);
-            // Enable LATCH for the high phases of cycles 4 to 13
+            // Enable LATCH for the high phases of cycles 4 to 13, and of cycle 16
             deciding   <= (cycle >= 4'd2) && (cycle <= 4'd11);
+            clearing   <= (cycle == 4'd14);
         end
     end
 

@@ -2,7 +2,8 @@
 //
 // Runs conversions of known differential inputs through sar_logic with a
 // behavioural comparator and an ideal binary array, and checks each code,
-// the track window and the LATCH pulses. It prints one line a conversion
+// the track window, the ten LATCH pulses of the decisions and the one
+// clearing pulse between VALID and the next track. It prints one line a conversion
 // and ends with PASS or FAIL.
 
 `timescale 1ns / 1ps
@@ -88,22 +89,37 @@ module sar_logic_tb;
     // Track window and LATCH pulses of each conversion
     real sample_rise, sample_fall, first_latch;
     integer latches = 0;
+    integer clearings = -1;
+    integer registered = 0;
 
     always @(posedge SAMPLE) begin
         sample_rise = $realtime;
         latches = 0;
+
+        // One clearing pulse since the last code was registered
+        if (registered > 0 && registered <= CASES && clearings != 1) begin
+            errors = errors + 1;
+            $display("FAIL %0d clearing LATCH pulses between VALID and the next track",
+                     clearings);
+        end
+        clearings = 0;
     end
 
     always @(negedge SAMPLE) sample_fall = $realtime;
 
     always @(posedge LATCH) begin
-        if (latches == 0)
-            first_latch = $realtime;
-        latches = latches + 1;
+        if (latches >= 10)
+            clearings = clearings + 1;
+        else begin
+            if (latches == 0)
+                first_latch = $realtime;
+            latches = latches + 1;
+        end
     end
 
     // Check each code as it is registered
     always @(posedge VALID) begin
+        registered = registered + 1;
         if (index < CASES) begin
             if (CODE !== codes[index][9:0] || latches != 10
                     || sample_fall - sample_rise != 2.5 * PERIOD

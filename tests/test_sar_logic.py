@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 FAULT = ROOT / "tests" / "faults" / "sar_logic_wrong_side.patch"
+NO_CLEARING = ROOT / "tests" / "faults" / "sar_logic_no_clearing.patch"
 
 
 def run_check(folder):
@@ -44,6 +45,17 @@ def test_check_fails_the_logic_that_raises_the_wrong_side(tmp_path):
     output = run_check(tmp_path / "rtl")
     assert "sar_logic: FAIL" in output
     assert "sar_logic: PASS" not in output
+
+
+def test_check_fails_the_logic_without_the_clearing_pulse(tmp_path):
+    print("applying the deliberate missing clearing pulse to a copy", flush=True)
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(RTL / "sar_logic.v", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-i", str(NO_CLEARING)], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+    output = run_check(tmp_path / "rtl")
+    assert "FAIL 0 clearing LATCH pulses" in output
+    assert "sar_logic: FAIL" in output
 
 
 def test_logic_passes_verilator_lint():

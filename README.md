@@ -30,6 +30,7 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | `kiesa build comparator` | writes the schematic and Magic Tcl of the comparator `sar10_comp` |
 | `kiesa build sampling` | writes the schematic and Magic Tcl of the bootstrapped sampling switch `sar10_sample` |
 | `kiesa build drivers` | sizes the nine group drivers `sar10_driver0` to `sar10_driver8` and writes their schematics and Magic Tcl |
+| `kiesa build top` | places the array, both sampling switches, the comparator and the 36 inverters of the drivers in the top cell `sar10` and writes its schematic and Magic Tcl |
 | `kiesa fit device` | fits k' and Vt of both thick-oxide devices at the three corners and writes `data/device_fit.toml` |
 | `kiesa fit mim` | fits the MiM mismatch coefficient from the kit's Monte Carlo and writes `data/mim_fit.toml` |
 | `kiesa fit mismatch` | fits A_VT and A_beta of both thick-oxide devices from the kit's Monte Carlo and writes `data/mismatch_fit.toml` |
@@ -49,7 +50,7 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | Document | Contents |
 |---|---|
 | `doc/switches.rst` | the switch library: cells, device fit, sizing, the waffle study and results |
-| `doc/converter.rst` | the converter so far: unit capacitor, capacitor array, SAR logic, group drivers and linearity benches |
+| `doc/converter.rst` | the converter: unit capacitor, capacitor array, SAR logic, group drivers, the top cell sar10 and its benches |
 | `doc/comparator.rst` | the comparator: circuit, ports, sizing, layout, benches, results at every corner and crossing, device mismatch fit and guard-ring check |
 | `doc/sampling.rst` | the bootstrapped sampling switch: circuit, ports, sizing, layout, track, delay and device-voltage benches, results at every corner and crossing |
 | `doc/design_review.rst` | every finding of the plan's reviews with its fix and the test or run that covers it |
