@@ -9,7 +9,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_TCL = $(wildcard layout/*.tcl)
 LAYOUT_GDS = $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_TCL))
 
-.PHONY: all views gds rtl test reports clean
+.PHONY: all views gds converter rtl test reports clean
 
 all: views
 	$(MAKE) gds
@@ -34,6 +34,15 @@ build/gds/%.gds: layout/%.tcl
 # The top cell reads the GDS of the cells that it places
 SAR10_CELLS = sar10_cdac sar10_sample sar10_comp $(foreach group,0 1 2 3 4 5 6 7 8,sar10_driver$(group))
 build/gds/sar10.gds: $(foreach cell,$(SAR10_CELLS),build/gds/$(cell).gds)
+
+# The converter's views and GDS alone, which its faults rebuild
+converter:
+	$(KIESA) build cdac
+	$(KIESA) build comparator
+	$(KIESA) build sampling
+	$(KIESA) build drivers
+	$(KIESA) build top
+	$(MAKE) build/gds/sar10.gds
 
 # SAR logic as the shared object that d_cosim loads, built by ngspice's vlnggen
 rtl: build/rtl/sar_logic.so

@@ -2,35 +2,18 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from kiesa.analysis.carry import (TRANSITIONS, against_input, carry_levels, conversions,
-                                  corrected_input, deciding_decision, divergence, mean_weights,
-                                  read_conversions, single_step_weights)
-from kiesa.analysis.sar import BOTTOMS, linearity, read_plates, transition_levels
-from kiesa.sim import SPICEINIT
+                                  corrected_input, deciding_decision, divergence,
+                                  read_conversions)
+from kiesa.analysis.sar import linearity, transition_levels
+from kiesa.weights import GROUP_PINS, measure_weights, run_ngspice
 
 ROOT = Path.cwd()
 LIBRARY = ROOT / "build" / "rtl" / "sar_logic.so"
 LOGIC = ROOT / "benches" / "sar_logic.spice"
-
-# Pins of sar10 after the inputs, in the order of its .subckt line
-GROUP_PINS = [f"d{side}{group}" for side in "pn" for group in range(8, -1, -1)]
-
-# Weights: both sides track VDD/2, SAMPLE falls, and from 300 ns each bottom
-# plate in turn rises to VDD for 2.5 ns and falls again, forced at its
-# labelled node, so that the top plates settle within each step through the
-# drawn wiring alone. Each group's weight is thus taken from the held sample
-# at mid-scale, as the first decisions of a conversion see it, and the top
-# plates never leave 0 to VDD. The first side to step reads its MSB about
-# 0.25 % above the second, because the comparator's input pair and tail
-# follow the first top plate to rise, so the bench steps each side first
-# once and takes the mean of the two runs.
-WEIGHT_START_NS = 300
-WEIGHT_STEP_NS = 5
-WEIGHT_WIDTH_NS = 2.5
 
 # Each input lies this far above the loop's level of its transition, so
 # that the deciding decision is not taken at the loop's threshold itself
@@ -43,38 +26,6 @@ FIRST_NS = 250
 PERIOD_NS = 1000
 CHANGE_NS = 150
 EDGE_NS = 10
-
-
-def step_order(first):
-    """Index of each pin's step when the side first steps its groups first."""
-    sides = ("p", "n") if first == "p" else ("n", "p")
-    return {pin: sides.index(pin[1]) * 9 + (8 - int(pin[2])) for pin in GROUP_PINS}
-
-
-def weights_deck(header, netlist, vdd, first, name):
-    """Deck that steps each group's bottom plate in turn, one side first, and writes both
-    top plates."""
-    lines = ["carry bench: group weights of the extracted sar10", f".include {header}",
-             f".include {netlist}", f"Vdd vdd 0 {vdd:g}", f"Vinp inp 0 {vdd / 2:g}",
-             f"Vinn inn 0 {vdd / 2:g}",
-             f"Vsample sample 0 pwl(0 0 100n 0 100.1n {vdd:g} 256.25n {vdd:g} 256.35n 0)",
-             "Xdut vdd 0 inp inn sample 0 " + " ".join("0" for _ in GROUP_PINS)
-             + " outp outn sar10", "Coutp outp 0 5f", "Coutn outn 0 5f",
-             "Etopp topp 0 xdut.topp 0 1", "Etopn topn 0 xdut.topn 0 1"]
-    order = step_order(first)
-    for pin in GROUP_PINS:
-        start = WEIGHT_START_NS + order[pin] * WEIGHT_STEP_NS
-        bottom = "b" + pin[1:]
-        end = start + WEIGHT_WIDTH_NS
-        lines += [f"V{bottom} xdut.{bottom} 0 pwl(0 0 {start}n 0 {start + 0.01:g}n {vdd:g} "
-                  f"{end:g}n {vdd:g} {end + 0.01:g}n 0)",
-                  f"E{pin} {pin} 0 xdut.{bottom} 0 1"]
-    stop = WEIGHT_START_NS + len(GROUP_PINS) * WEIGHT_STEP_NS
-    lines += [".options klu", ".control", "set wr_vecnames", "set wr_singlescale",
-              "set numdgt=10", f"tran 0.1n {stop}n",
-              f"wrdata {name}.txt v(topp) v(topn) " + " ".join(f"v({pin})" for pin in GROUP_PINS),
-              ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def conversion_deck(header, netlist, vdd, inputs, name):
@@ -117,20 +68,6 @@ def convert(folder, name, header, netlist, vdd, inputs):
     return conversions(read_conversions(folder / f"{name}.txt"), vdd, len(inputs))
 
 
-def run_ngspice(path, folder):
-    """Run one deck in batch ngspice, one thread, and fail on any error."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / f"{path.stem}.log"
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"}).returncode
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().lstrip().startswith("error")]
-    if code != 0 or errors:
-        raise RuntimeError(f"ngspice {path.name} failed: {'; '.join(errors[:2]) or code}")
-
-
 def main():
     # Environment of the run
     names = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -150,25 +87,8 @@ def main():
         sys.exit(f"carry.py: {LIBRARY} is not built; run make rtl")
 
     try:
-        # Weights of the extracted converter, the mean of both orders, and the loop's levels
-        if tuple(BOTTOMS) != tuple(f"v({pin})" for pin in GROUP_PINS):
-            raise ValueError("the weights deck's pins do not follow the loop's columns")
-        both = []
-        for first in ("p", "n"):
-            name = f"weights_{first}"
-            print(f"* group weights of the extracted sar10, side {first.upper()} first",
-                  flush=True)
-            path = folder / f"{name}.sp"
-            path.write_text(weights_deck(header, netlist, vdd, first, name))
-            run_ngspice(path, folder)
-            order = step_order(first)
-            starts = [(WEIGHT_START_NS + order[pin] * WEIGHT_STEP_NS) * 1e-9
-                      for pin in GROUP_PINS]
-            both.append(single_step_weights(read_plates(folder / f"{name}.txt"), vdd, starts,
-                                            WEIGHT_WIDTH_NS * 1e-9))
-        weights = mean_weights(both)
-        print("* P " + " ".join(f"{weight:.7f}" for weight in weights.p))
-        print("* N " + " ".join(f"{weight:.7f}" for weight in weights.n))
+        # Weights of the extracted converter and the loop's levels
+        weights = measure_weights(folder, header, netlist, vdd)
         levels = transition_levels(weights.p, weights.n, vdd)
         whole = linearity(levels)
         lsb = whole.lsb

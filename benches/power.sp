@@ -1,18 +1,17 @@
 power bench: mean VDD current of the extracted converter over a stream of conversions
 * The SAR logic runs in d_cosim through the bridges of benches/sar_logic.spice
 * and converts a differential sine of one cycle over the record, at 90 % of
-* VDD on each side, so that the conversions visit codes near 512, 972, 512
-* and 52. The mean VDD current is taken from the first SAMPLE edge of the
+* VDD on each side. The mean VDD current is taken from the first SAMPLE edge of the
 * first conversion to that of the conversion after the last, so that every
 * conversion counts once. The logic's own supply is the bridges', not VDD.
 * Each side is driven through 50 ohm.
 *
-* The CI form converts 4 samples, against the plan's 16, since one
-* extracted conversion takes about 15 s of one core. The parameter
-* conversions sets the record, so the full form runs this deck with
-* conversions=16.
+* The CI form converts 2 samples, against the plan's 16, since one
+* extracted conversion takes about 15 s of one core and CI holds 45 minutes
+* on 2 cores. The parameter conversions sets the record, so the full form
+* runs this deck with conversions=16.
 
-.param conversions=4
+.param conversions=2
 .param period=1u
 .param record={conversions*period}
 .param start=250n
@@ -56,7 +55,5 @@ print avdd_current_ua
 let code = (v(c9)*512 + v(c8)*256 + v(c7)*128 + v(c6)*64 + v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0)) / supply
 meas tran code_1 find code when v(valid)=half_supply fall=1
 meas tran code_2 find code when v(valid)=half_supply fall=2
-meas tran code_3 find code when v(valid)=half_supply fall=3
-meas tran code_4 find code when v(valid)=half_supply fall=4
 .endc
 .end

@@ -537,17 +537,22 @@ devices and 7087 resistors.
      - ``msb_settling_lsb``, the differential top plate 25 ns after DP8
        crosses VDD/2 against its value 40 ns after it
    * - ``power``
-     - 4 conversions of a sine of one cycle over the record at 3.3 V
+     - 2 conversions of a sine of one cycle over the record at 3.3 V
      - ``avdd_current_ua``, the mean VDD current
+   * - ``linearity_top``
+     - group weights on the extracted sar10, as the carry bench measures
+       them, and the loop over every code
+     - DNL and INL, held to the specification's DNL and INL limits
    * - ``carry``
      - group weights on the extracted sar10 and one conversion near each of
        the transitions 255 to 257, 511 to 513 and 767 to 769
      - the transitions' distance from the loop and the widths of codes 255,
        256, 511, 512, 767 and 768
 
-The power bench's CI form converts 4 samples, against the plan's 16, since
-one extracted conversion takes about 15 s of one core. Its sine visits
-codes near 630, 980, 395 and 45.
+The power bench's CI form converts 2 samples, against the plan's 16, since
+one extracted conversion takes about 15 s of one core and CI holds 45
+minutes on 2 cores. Its sine visits codes near 737 and 286. The full form
+runs the same deck with ``--at conversions=16``.
 
 The carry bench first measures the 18 group weights on the extracted sar10
 by raising each bottom plate alone for 2.5 ns from a held mid-scale sample,
@@ -565,6 +570,16 @@ conversion that leaves the transition's path runs once more from an input
 moved by the error seen where it left, or across the residue where the
 comparator decided against it. The bench prints each level, its distance
 from the loop and each code width whose two transitions it located.
+
+The bench ``linearity_top`` runs the same weights and the same loop over
+every code at every corner, so that the switches, the comparator and the
+routing are in the weights that the DNL and INL rows see. It takes the
+comparator's threshold at zero, where the bench ``linearity`` on the array
+alone adds the comparator's offsets of each decision. With ngspice's
+default tolerances its DNL moves by up to 0.065 LSB between time steps of
+0.05 ns, 0.1 ns and 0.5 ns at ss 2.5 V 125 C, since the smallest group
+steps its top plate by only 1 LSB, and a tighter reltol of 1e-5 took over
+ten minutes a run, so the deck runs with 0.5 ns steps.
 
 Linearity benches
 -----------------
@@ -667,10 +682,10 @@ at the crossing's own 2.5 V.
      - tt_3v3_27c
      - ff_3v6_m40c
      - Limit
-   * - ``power.avdd_current_ua`` at 3.3 V, 4 conversions
-     - 25.49
-     - 27.48
-     - 29.69
+   * - ``power.avdd_current_ua`` at 3.3 V, 2 conversions
+     - 26.25
+     - 28.02
+     - 30.01
      - at most 100
    * - ``balance.side_difference_ff``
      - 0.138
@@ -682,6 +697,26 @@ at the crossing's own 2.5 V.
      -
      -
      - at most 0.25
+   * - ``linearity_top.dnl_max_lsb``
+     - 0.041
+     - 0.031
+     - 0.127
+     - at most 0.5
+   * - ``linearity_top.dnl_min_lsb``
+     - -0.274
+     - -0.069
+     - -0.027
+     - at least -0.5
+   * - ``linearity_top.inl_max_lsb``
+     - 0.294
+     - 0.081
+     - 0.158
+     - at most 1.0
+   * - ``linearity_top.inl_min_lsb``
+     - -0.294
+     - -0.081
+     - -0.158
+     - at least -1.0
    * - ``carry.carry_dnl_max_lsb``
      - -0.008
      -
@@ -693,7 +728,7 @@ at the crossing's own 2.5 V.
      -
      - at least -0.5
    * - ``carry.carry_difference_lsb``
-     - 0.804
+     - 0.756
      -
      -
      - the plan's 0.1, ``kiesa:carry_difference``
@@ -714,29 +749,33 @@ have settled, 0.284 LSB over the next 360 ns at ss 2.5 V 125 C. It comes
 from the comparator's tail, which keeps charging while LATCH stays low, and
 is not counted in the settling.
 
-The power bench's full form of 16 conversions gives 27.41 uA at tt 3.3 V,
-against 27.48 uA from the 4 conversions of CI. ``tests/test_power.py``
-compares the bench at tt 3.3 V with a hand sum. The array takes
-C_R (C_total - C_R) / C_total VDD squared a side a conversion, with C_R the
-raised part of the side, which for the four codes converted is 2.82 uA. The
-comparator takes 20.43 uA for its ten decisions from the current bench. The
-bench reads 1.18 times their sum of 23.25 uA, since it also holds the
-clearing pulse, the bootstrap, the sampling switches' clock inverters and
-the drivers.
+The power bench's full form of 16 conversions gives 27.41 uA at tt 3.3 V
+(``signoff sim signoff/sar10.toml power --corner tt_3v3_27c --at vdd=3.3
+--at conversions=16``), against 28.02 uA from the 2 conversions of CI.
+``tests/test_power.py`` compares the bench at tt 3.3 V with a hand sum. The
+array takes C_R (C_total - C_R) / C_total VDD squared a side a conversion,
+with C_R the raised part of the side, which for the two codes converted is
+3.80 uA. The comparator takes 20.43 uA for its ten decisions from the
+current bench. The bench reads 1.16 times their sum of 24.23 uA, since it
+also holds the clearing pulse, the bootstrap, the sampling switches' clock
+inverters and the drivers.
 
 The carry bench at ss 2.5 V 125 C locates 8 of its 9 transitions. Codes
 255, 256, 511, 512 and 768 are 0.975, 0.963, 0.953, 0.930 and 0.992 LSB
-wide. The transitions near a quarter of full scale lie 0.52 LSB to
-0.80 LSB inside the loop's, +0.55 to +0.80 LSB at 255 to 257 and -0.52 to
--0.68 LSB at 768 and 769, so each side's MSB step in a conversion there is
+wide. The transitions near a quarter of full scale lie 0.60 LSB to
+0.76 LSB inside the loop's, +0.61 to +0.76 LSB at 255 to 257 and -0.60 to
+-0.71 LSB at 768 and 769, so each side's MSB step in a conversion there is
 smaller than its weight from a held mid-scale sample. Transition 767 is not
 located, since the second decision after the N side's MSB step took 1 on a
-residue of -0.58 LSB. At the crossing ff 2.5 V 125 C the mirror case leaves
+residue of -0.64 LSB. The narrowest code of ``linearity_top`` at ss 2.5 V
+125 C is 512, 0.726 LSB wide in the loop, because the MSB's weight from a
+1.2 V step of its top plate lies only 0.726 LSB above the sum of the lower
+groups' weights. The carry bench finds that code 0.930 LSB wide in the
+converter itself. At the crossing ff 2.5 V 125 C the mirror case leaves
 transition 257 unlocated, the second decision after the P side's MSB step
-taking 0 on +0.55 LSB, so the decision after an MSB step favours the side
+taking 0 on +0.53 LSB, so the decision after an MSB step favours the side
 that did not step. The loop over every code with the bench's weights
-gives DNL from -0.339 LSB to +0.027 LSB and INL within +/-0.327 LSB, with
-no missing code. The two misses stand in ``signoff/pending`` as
+is that of ``linearity_top`` below. The two misses stand in ``signoff/pending`` as
 ``kiesa:carry_difference`` and ``kiesa:carry_transitions`` with these
 findings.
 
@@ -759,7 +798,7 @@ findings.
      -
      -
    * - ``carry.carry_dnl_max_lsb``
-     - 0.005
+     - 0.006
      - 0.011
      -
      -
@@ -769,8 +808,8 @@ findings.
      -
      -
    * - ``carry.carry_difference_lsb``
-     - 1.111
-     - 1.081
+     - 1.073
+     - 1.098
      -
      -
    * - ``carry.carry_unlocated``

@@ -201,7 +201,7 @@ rule that the part must follow.
        768 to the DNL rows. At ss 2.5 V 125 C it locates 8 of the 9, and the
        widths it measures give DNL from -0.070 LSB to -0.008 LSB. The one
        it misses stands open, since the decision after an MSB step took 1
-       on a residue of -0.58 LSB.
+       on a residue of -0.64 LSB.
      - the carry rows of ``signoff run signoff/sar10.toml`` and
        ``tests/test_carry.py``; ``kiesa:carry_transitions`` and
        ``kiesa:carry_difference`` stand in ``signoff/pending``
@@ -342,15 +342,18 @@ form's samples.
    * - step, on the extracted sar10
      - ss 2.5 V 125 C
      - 23
+   * - linearity_top, on the extracted sar10
+     - 3 corners
+     - 50
    * - power, on the extracted sar10
-     - 3 corners at 3.3 V, 4 conversions each
-     - 141
+     - 3 corners at 3.3 V, 2 conversions each
+     - 69
    * - carry, on the extracted sar10
      - ss 2.5 V 125 C, 9 transitions
-     - 220
+     - 167
    * - all benches
      -
-     - 1468
+     - 1393
 
 The stages of ``.ci/run`` come from its own stage lines, in a run on a
 clean clone with an empty HOME under ``taskset -c 0,1``, with nothing else

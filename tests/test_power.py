@@ -15,16 +15,16 @@ TOP = ROOT / "build" / "extracted" / "sar10.spice"
 COMPARATOR = ROOT / "build" / "extracted" / "sar10_comp.spice"
 VDD = 3.3
 
-# The power bench converts four samples; its record runs for 4 us
-CONVERSIONS = 4
-RECORD_S = 4e-6
+# The power bench converts two samples; its record runs for 2 us
+CONVERSIONS = 2
+RECORD_S = 2e-6
 
 # Band of the measured current over the hand sum. The hand sum takes the
 # comparator's current of ten decisions from the current bench and leaves
 # out the SAR logic's clearing pulse, the bootstrap, the sampling switches'
 # clock inverters and the drivers' own switching, so the measured current
-# sits above it (1.18 in the run of these tests). A factor of 2 in the
-# measured figure lands at 0.59 or 2.36, outside the band.
+# sits above it (1.16 in the run of these tests). A factor of 2 in the
+# measured figure lands at 0.58 or 2.31, outside the band.
 BAND = (0.8, 1.5)
 
 
@@ -70,7 +70,7 @@ def test_array_energy_of_mid_scale_by_hand():
 def test_power_bench_against_the_hand_sum(tmp_path):
     for path in (TOP, COMPARATOR):
         assert path.is_file(), f"{path} is not extracted; run signoff extract first"
-    print("power bench on the extracted sar10 at tt 3.3 V, 4 conversions", flush=True)
+    print("power bench on the extracted sar10 at tt 3.3 V, 2 conversions", flush=True)
     power = run("benches/power.sp", tmp_path, "power")
     print("current bench on the extracted sar10_comp at tt 3.3 V", flush=True)
     comparator = run("benches/current.sp", tmp_path, "current")
