@@ -32,8 +32,11 @@ HIGH_S = PERIOD_S / 2
 # steady state, and integrates late.
 WARM_UP = 1
 
-# Step of the injected white noise, which sets its band to about 1 / (2 x 100 ps)
-NOISE_STEP_S = 100e-12
+# Step of the injected white noise, which sets its band to about 1 / (2 x 200 ps),
+# 2.5 GHz, far above the 30 to 125 MHz of an integration of 4 to 16 ns. Each
+# step is a breakpoint of the transient, so a 100 ps step cost twice the time
+# for the same noise within that band.
+NOISE_STEP_S = 200e-12
 
 # Grid of the S-curve's written outputs
 SAMPLE_STEP_S = 0.5e-9

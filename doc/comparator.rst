@@ -271,7 +271,7 @@ margins.
      - noise bench, sign-off run
    * - input noise, ss 2.5 V 125 C, VDD/2
      - 0.0353 LSB
-     - 0.0333 LSB
+     - 0.0328 LSB
      - noise bench, sign-off run
    * - supply current, tt 3.3 V 27 C, last common mode
      - 16.45 uA
@@ -386,8 +386,12 @@ A transient has no device noise, so the bench adds it.
    the LATCH edge to the decision.
 2. A random current of density 4 k T gamma gm, with gamma = 1, is placed
    from drain to source of each of those devices, in a copy of the
-   extracted netlist. The currents are ``trrandom`` sources with a 100 ps
-   step, because ngspice seeds ``trnoise`` from its process number.
+   extracted netlist. The currents are ``trrandom`` sources with a 200 ps
+   step, because ngspice seeds ``trnoise`` from its process number. The
+   step sets the noise's band to about 2.5 GHz, far above the 30 to
+   125 MHz of an integration of 4 to 16 ns, and each step is a breakpoint
+   of the transient, so a 100 ps step cost twice the time for the same
+   noise within that band.
 3. A transient S-curve of 5 input levels of 100 decisions each, about the
    threshold, is fitted to a normal distribution by maximum likelihood.
    Each level has a seed of its own.
@@ -485,20 +489,20 @@ largest spread, at ss 2.5 V -40 C, is 0.31 of it. Sign-off measures
      - Decision of 0.5 LSB, VDD/2 and last (ns)
      - Tail headroom at VDD/2 (V)
    * - ss 2.5 V 125 C
-     - 0.0333
-     - 0.0290
+     - 0.0328
+     - 0.0274
      - 0.0244
      - 16.26, 16.02
      - 0.167
    * - tt 3.3 V 27 C
-     - 0.0180
-     - 0.0178
+     - 0.0204
+     - 0.0173
      - 0.0138
      - 6.42, 6.44
      - 0.405
    * - ff 3.6 V -40 C
-     - 0.0158
-     - 0.0147
+     - 0.0159
+     - 0.0140
      - 0.0106
      - 3.94, 4.24
      - 0.499
@@ -515,8 +519,11 @@ largest spread, at ss 2.5 V -40 C, is 0.31 of it. Sign-off measures
      - 12.42, 12.14
      - 0.212
 
-The worst noise, 0.0337 LSB rms at ff 2.5 V 125 C, is 0.13 of the 0.25 LSB
-design target. The slowest decision, 16.26 ns at ss 2.5 V 125 C, takes 0.52
+The noise of the three corners comes from ``signoff sim signoff/sar10.toml
+noise`` with the 200 ps noise step, and that of the crossings from the
+crossing runs of the comparator with a 100 ps step, before the step was
+widened. The worst noise, 0.0337 LSB rms at ff 2.5 V 125 C, is 0.13 of the
+0.25 LSB design target. The slowest decision, 16.26 ns at ss 2.5 V 125 C, takes 0.52
 of the 31.25 ns high phase. The headroom figure is the tail source's drain
 voltage less its saturation voltage early in the integration. At ss 2.5 V
 -40 C it stays positive by 59 mV.

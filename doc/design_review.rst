@@ -215,7 +215,7 @@ rule that the part must follow.
      - Built. The noise bench takes the mean gm of each pair and latch
        device over a noiseless decision of 0.5 LSB, places a random current
        of 4 k T gamma gm across each in a copy of the extracted netlist,
-       with a 100 ps step against an integration of 4 to 16 ns, and fits an
+       with a 200 ps step against an integration of 4 to 16 ns, and fits an
        S-curve of 5 levels of 100 decisions. No .noise analysis is run.
      - ``tests/test_noise.py::test_s_curve_returns_the_injected_input_noise``
        (4 mV rms placed in series with INP comes back 0.36 % low from 5 levels of 500 decisions) and

@@ -398,11 +398,12 @@ def figures(text):
 
 # The fitted noise of the pair alone over the hand calculation. The pair
 # keeps adding noise after the hand calculation's integration ends, so the
-# ratio sits at or a little above 1 (1.17 in the run of these tests). A
-# factor of 2 in the injected density moves it by sqrt 2, to 0.83 or 1.66,
-# and a factor of 2 in sigma to 0.59 or 2.36, all outside the band. The
-# bench's 5 levels of 100 decisions fit sigma to about 8 % (one standard
-# error), so the band's edges lie about three errors from 1.17.
+# ratio sits above 1 (1.27 in the run of these tests with the bench's 200 ps
+# noise step, 1.17 with a 100 ps step and other draws). A factor of 2 in the
+# injected density moves it by sqrt 2, to 0.898 or 1.80, and a factor of 2
+# in sigma to 0.64 or 2.54, all outside the band. The bench's 5 levels of
+# 100 decisions fit sigma to about 8 % (one standard error), so the band's
+# edges lie 2.3 and 3.6 errors from 1.27.
 HAND_BAND = (0.9, 1.5)
 
 
