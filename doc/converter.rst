@@ -358,8 +358,10 @@ the time constant of a step as the slowest mode of a network with a node
 for each bottom plate and one for the top plate. Each pull-up is the
 narrowest whose step settles within 3.0 ns. That target lies inside the
 plan's 3.5 ns, because the saturated start of each pull-up and the input
-inverter take about 2 ns of the 25 ns that an MSB step has, and a step
-sized to 3.5 ns left 0.6 LSB on the top plate (step bench, below). A faster
+inverter take about 2 ns of the 25 ns that an MSB step has. Sized to
+3.5 ns, a step left 0.61 LSB on the top plate in an earlier form of the
+step bench, which took the settled value 400 ns after the edge and so
+also counted the comparator's creep of about 0.28 LSB. A faster
 hold lets every pull-up be narrower, so Optuna (seed 12, 40 trials) searches
 the pull-downs' common hold time constant from 0.3 ns to 3.0 ns for the
 least total width.

@@ -123,9 +123,11 @@ Findings of the plan's review
        and the input inverter take about 2 ns. The step bench drives an MSB
        step through both bridges, the input inverter, the driver and the
        drawn wiring of the extracted sar10 and leaves 0.175 LSB on the top
-       plate 25 ns after the pin's edge. Sized to 3.5 ns with the return
-       path, the same bench left 0.61 LSB, and with pull-downs sized for
-       the reset alone 1.55 LSB.
+       plate 25 ns after the pin's edge. In an earlier form of the bench,
+       whose settled value came 400 ns after the edge and held the
+       comparator's creep of about 0.28 LSB, a step sized to 3.5 ns with
+       the return path left 0.61 LSB, and pull-downs sized for the reset
+       alone 1.55 LSB.
      - ``tests/test_drivers.py`` (MSB step through the nine driver
        schematics) and the msb_settling row of ``signoff run
        signoff/sar10.toml``
@@ -355,11 +357,16 @@ form's samples.
      -
      - 1393
 
-The stages of ``.ci/run`` come from its own stage lines, in a run on a
-clean clone with an empty HOME under ``taskset -c 0,1``, with nothing else
-running on the machine. The whole run takes 37.4 minutes, within the 45
-minutes that the plan allows, and leaves 7.6 minutes for the power, carry
-and fft benches of the whole converter.
+The noise row was timed with the earlier 100 ps noise step. The bench now
+steps its noise every 200 ps, which took tt alone from 622 s to 342 s on
+one core (``signoff sim signoff/sar10.toml noise --corner tt_3v3_27c``).
+
+The stages of ``.ci/run`` come from its own stage lines, in a run of commit
+44f0e50 on a clean clone with an empty HOME under ``taskset -c 0,1``, with
+nothing else running on the machine. The whole run takes 36.6 minutes,
+within the 45 minutes that the plan allows, and leaves 8.4 minutes for the
+fft bench of the whole converter. Benches that run together on both cores
+take longer than alone, so this table, not the one above, sets the budget.
 
 .. list-table:: Stages of .ci/run, clean clone, 2 cores
    :header-rows: 1
@@ -367,19 +374,16 @@ and fft benches of the whole converter.
    * - Stage
      - Time (s)
    * - set-up and build, with the SAR logic's shared object
-     - 65
-   * - extraction and pytest
-     - 543
-   * - guard rings
-     - 2
-   * - sign-off of the switches, five runs
-     - 131
-   * - sign-off of the converter, spec (1089 s) and faults (413 s)
-     - 1502
+     - 53
+   * - extraction, pytest with the noise tests in a second process, guard
+       rings and the five sign-off runs of the switches on one core
+     - 441
+   * - sign-off of the converter, spec (1179 s) and faults (525 s)
+     - 1704
    * - comparing committed views with the build
      - 0
    * - total
-     - 2243
+     - 2198
 
 Findings of the review of the landed switches
 ----------------------------------------------
@@ -525,7 +529,7 @@ and the test or run that covers it.
        but each step kicks every lower bottom plate through the top plate,
        and the current of a step returns through the other groups'
        pull-downs. An MSB step left 1.55 LSB on the top plate 25 ns after
-       the pin's edge.
+       the pin's edge, against its value 400 ns later.
      - serious
      - Kiesa takes a step's time constant from a network of every bottom
        plate and the top plate, searches the pull-downs' common hold time
