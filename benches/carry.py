@@ -1,7 +1,5 @@
 """Carry bench of the extracted converter"""
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +7,8 @@ from kiesa.analysis.carry import (TRANSITIONS, against_input, carry_levels, conv
                                   corrected_input, deciding_decision, divergence,
                                   read_conversions)
 from kiesa.analysis.sar import linearity, transition_levels
-from kiesa.weights import GROUP_PINS, measure_weights, run_ngspice
+from kiesa.sim import bench_environment, run_ngspice
+from kiesa.weights import GROUP_PINS, measure_weights
 
 ROOT = Path.cwd()
 LIBRARY = ROOT / "build" / "rtl" / "sar_logic.so"
@@ -70,19 +69,10 @@ def convert(folder, name, header, netlist, vdd, inputs):
 
 def main():
     # Environment of the run
-    names = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"carry.py: {' and '.join(missing)} must be set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        sys.exit(f"carry.py: SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number")
-    if not (math.isfinite(vdd) and vdd > 0):
-        sys.exit(f"carry.py: SIGNOFF_VDD is {vdd}")
+    run = bench_environment("carry.py", ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER",
+                                         "SIGNOFF_NETLIST"))
+    folder, header, netlist = run["SIGNOFF_DIR"], run["SIGNOFF_HEADER"], run["SIGNOFF_NETLIST"]
+    vdd = run["SIGNOFF_VDD"]
     if not LIBRARY.is_file():
         sys.exit(f"carry.py: {LIBRARY} is not built; run make rtl")
 

@@ -5,8 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy
-
 from kiesa.analysis.offset import DECISIONS, measure_offsets, offsets_of_decisions
 from kiesa.analysis.sar import (GROUPS, group_weights, linearity, read_plates,
                                 transition_levels)
@@ -61,15 +59,8 @@ def main():
           f"+/-{resolution * 1e6:.1f} uV, spread {spread * 1e3:.4f} mV "
           f"= {spread / result.lsb:.4f} LSB")
 
-    # Codes of the extreme DNL, the first of equal ones
-    widest = int(numpy.argmax(result.dnl)) + 1
-    narrowest = int(numpy.argmin(result.dnl)) + 1
-    print(f"* LSB {result.lsb * 1e3:.4f} mV, widest code {widest}, narrowest code {narrowest}, "
-          f"missing codes: {' '.join(map(str, result.missing_codes)) or 'none'}")
-
-    # Figures
-    for name, value in result.figures().items():
-        print(f"{name} = {value:.6f}" if isinstance(value, float) else f"{name} = {value}")
+    # Extremes, LSB and figures
+    print("\n".join(result.report()))
 
 
 if __name__ == "__main__":

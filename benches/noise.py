@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from kiesa.analysis.noise import (current_amplitude, decisions_from_trace, devic
                                   find_roles, fit_s_curve, integrating_stage_noise,
                                   read_columns, read_devices, window_mean, worse)
 from kiesa.comparator import CONNECTIONS, NOISY
-from kiesa.sim import SPICEINIT
+from kiesa.sim import run_ngspice as run_deck_file
 
 CELL = "sar10_comp"
 
@@ -94,19 +93,10 @@ Binn inn 0 V = %(common)g - (v(servo) + v(nudge)) / 2
 
 
 def run_ngspice(deck, folder, name):
-    """Run one deck in batch ngspice in folder, one thread, and fail on any error."""
+    """Write one deck into folder and run it in batch ngspice, failing on any error."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"}
-                              ).returncode
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().lstrip().startswith("error")]
-    if code != 0 or errors:
-        raise RuntimeError(f"ngspice {path.name} failed: {'; '.join(errors[:2]) or code}")
+    run_deck_file(path, folder)
 
 
 def stimulus(cell=CELL):

@@ -1,7 +1,5 @@
 """Device-voltage bench of the sampling switch"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +7,7 @@ from kiesa.checks.soa import SoaError, check, read_devices, read_limits, read_wa
 from kiesa.comparator import read_devices as read_block
 from kiesa.sampling import (C_SIDE, CAPACITOR_CORNERS, CONNECTIONS, SECTION, circuit_values,
                             read_capacitor)
-from kiesa.sim import SPICEINIT
+from kiesa.sim import bench_environment, run_ngspice
 from kiesa.sizing import read_design
 
 CELL = "sar10_sample"
@@ -52,30 +50,12 @@ def deck(header, netlist, vectors, load):
     return "\n".join(lines)
 
 
-def run_ngspice(path, folder):
-    """Run one deck in batch ngspice, one thread, and fail on any error."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / "soa.log"
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"}).returncode
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().lstrip().startswith("error")]
-    if code != 0 or errors:
-        raise RuntimeError(f"ngspice {path.name} failed: {'; '.join(errors[:2]) or code}")
-
-
 def main():
     # Environment of the run
-    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"soa.py: {' and '.join(missing)} must be set")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    corner = os.environ["SIGNOFF_CORNER"]
+    run = bench_environment("soa.py", ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER",
+                                       "SIGNOFF_NETLIST"))
+    folder, header, netlist = run["SIGNOFF_DIR"], run["SIGNOFF_HEADER"], run["SIGNOFF_NETLIST"]
+    corner = run["SIGNOFF_CORNER"]
 
     try:
         # Devices and the nets to record

@@ -550,6 +550,11 @@ devices and 7087 resistors.
        the transitions 255 to 257, 511 to 513 and 767 to 769
      - the transitions' distance from the loop and the widths of codes 255,
        256, 511, 512, 767 and 768
+   * - ``fft``
+     - group weights on the extracted sar10 for the full scale, then a
+       stream of conversions of a sine near fs/2 with the comparator's and
+       the sampled kT/C noise
+     - ``enob_bit``, with ``sndr_db``, ``sfdr_db`` and ``thd_db`` beside it
 
 The power bench's CI form converts 2 samples, against the plan's 16, since
 one extracted conversion takes about 15 s of one core and CI holds 45
@@ -583,6 +588,89 @@ default tolerances its DNL moves by up to 0.065 LSB between time steps of
 steps its top plate by only 1 LSB, and a tighter reltol of 1e-5 took over
 ten minutes a run, so the deck runs with 0.5 ns steps.
 
+The fft bench
+~~~~~~~~~~~~~
+
+The fft bench (``benches/fft.py``) measures the full scale first. It takes
+the 18 group weights as the carry bench does and the loop's levels of
+transitions 1 and 1023, whose distance is 1022 LSB. The tone is a
+differential sine 0.5 dB below that full scale, centred on the levels'
+midpoint, and makes an odd number of cycles in the record, prime to its
+length, as near fs/2 as that allows. Each side is driven through 50 ohm.
+The analysis of ``kiesa/analysis/fft.py`` takes the tone's bin alone as
+signal and every other bin but DC as noise and distortion, with no window.
+ENOB is (SNDR - 1.76) / 6.02 and is not normalised to full scale. THD sums
+the 2nd to the 10th harmonic, each folded into the first Nyquist zone, and
+SFDR takes the largest bin besides DC and the tone.
+
+.. list-table:: Forms of the fft bench
+   :header-rows: 1
+
+   * - Form
+     - Points
+     - Cycles
+     - Tone (kHz)
+     - Run
+   * - CI
+     - 24
+     - 11
+     - 458.33
+     - ``signoff run signoff/sar10.toml``
+   * - plan's CI form
+     - 128
+     - 63
+     - 492.19
+     - ``--at points=128``
+   * - full
+     - 1024
+     - 511
+     - 499.02
+     - ``--at points=1024 --at chunks=N``
+
+A transient has no device noise, so the deck adds two noise sources, each
+drawn by ngspice's ``trrandom`` from the run's seed. ``trnoise`` draws anew
+on every run under a fixed seed, and ``trrandom`` repeats, so a run gives
+the same codes each time.
+
+* The sampled kT/C noise is a source in series with each input. It holds
+  one value a conversion, sqrt(k T / C) rms on the side's capacitance from
+  Kiesa's side model, and takes the next value while the switches are
+  open.
+* The comparator's input-referred noise comes from the noise bench of the
+  same corner, listed in ``benches/fft_noise.toml``. Each top plate takes
+  half its power through 1 fF from a source behind 2 Mohm, which takes a new
+  value 7.7 ns after each decision is read and is switched off from 15 ns
+  after SAMPLE falls to 800 ns into the conversion. Each decision thus sees
+  its own value and the sample sees none. The bench's weights decks load
+  the top plates with the same 1 fF.
+
+The bench gives the SAR logic its clock as digital edges from a file,
+placed where the read bridge passes the other benches' analog clock to the
+logic. The analog clock's corners cost time steps on a node that only the
+bridge sees. In one conversion of the power deck at ss 125 C and 3.3 V, run
+outside CI, the digital clock took 0.73 of the time, and a charge tolerance
+of 1e-13 C, ten times ngspice's default, 0.65. That tolerance moved the top
+plates by 0.18 LSB at decision 1, whose residue is 373 LSB, and by at most
+0.07 LSB at decisions 2 to 10, and the fft deck runs with it. A tolerance of
+1e-12 C flipped a decision. With the digital clock d_cosim prints "XSPICE
+time is behind vtime" at some clock edges, where the logic has run ahead
+of ngspice's accepted time, from 25 times in 33 conversions at tt to 138
+times at ff 3.6 V -40 C in a 32-point run. The bench counts these lines in
+a note.
+
+The CI form converts 24 points, against the plan's 128. One extracted
+conversion takes 7.7 s to 10.3 s of a core in this deck, measured in a
+32-point run of the three corners. The plan's 128 points would take about
+3700 s of core time, where CI's 45 minutes on 2 cores leave about 1000 s,
+and 24 points take about 700 s. The plan's CI form stands as
+``kiesa:fft_ci_points`` in ``signoff/pending``, and you run it with ``--at
+points=128``.
+
+The full form splits its record into runs that each start from a reset and
+drop their first conversion, with the tone's phase set so that the runs
+join into one coherent record, and runs them side by side. Each run draws
+its own noise from its own seed.
+
 Linearity benches
 -----------------
 
@@ -611,7 +699,8 @@ when every DNL lies within 0.5 LSB and no code is missing.
 Results
 -------
 
-The figures below come from ``signoff run signoff/sar10.toml -v``.
+The figures below come from ``signoff run signoff/sar10.toml`` in the
+clean-clone run of ``.ci/run`` on commit 44f0e50.
 
 .. list-table::
    :header-rows: 1
@@ -627,8 +716,8 @@ The figures below come from ``signoff run signoff/sar10.toml -v``.
      - 0.033
      - at most 0.5
    * - ``linearity.dnl_min_lsb``
-     - -0.050
      - -0.063
+     - -0.067
      - -0.079
      - at least -0.5
    * - ``linearity.inl_max_lsb``
@@ -819,3 +908,242 @@ findings.
      - 1
      -
      -
+
+Datasheet
+---------
+
+This section gives every row of the specification with its figure at each
+corner, then the crossings and the full forms that run outside CI. The
+figures of the three corners come from ``signoff run signoff/sar10.toml``
+in the clean-clone run of ``.ci/run`` on commit 44f0e50, except ENOB, which
+comes from ``signoff sim signoff/sar10.toml fft`` on the views of this
+commit, the CI form of 24 points. A record this short scatters ENOB by a few
+tenths of a bit, so ff 3.6 V -40 C reads above the 9.917 bit of an ideal
+10-bit converter at this tone.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - Row
+     - ss_2v5_125c
+     - tt_3v3_27c
+     - ff_3v6_m40c
+     - Limit
+   * - enob (bit), 24 points
+     - 9.766
+     - 9.672
+     - 10.001
+     - at least 9.0
+   * - dnl_high (LSB)
+     - 0.021
+     - 0.026
+     - 0.033
+     - at most 0.5
+   * - dnl_low (LSB)
+     - -0.063
+     - -0.067
+     - -0.079
+     - at least -0.5
+   * - inl_high (LSB)
+     - 0.064
+     - 0.079
+     - 0.100
+     - at most 1.0
+   * - inl_low (LSB)
+     - -0.064
+     - -0.079
+     - -0.100
+     - at least -1.0
+   * - track_error (LSB)
+     - 0.037
+     - 0.066
+     - 0.103
+     - at most 0.25
+   * - comparator_noise (LSB rms)
+     - 0.0328
+     - 0.0204
+     - 0.0159
+     - at most 0.5
+   * - supply_current (uA) at 3.3 V
+     - 26.25
+     - 28.02
+     - 30.01
+     - at most 100
+   * - dnl_yield, 40 samples
+     - 1
+     -
+     -
+     - at least 0.95
+   * - offset_yield, 40 samples
+     -
+     - 1
+     -
+     - at least 0.95
+
+The rows dnl_yield and offset_yield hold at the one corner that the
+specification names for each. The SAR logic's own supply is not in the
+supply current, since it runs in d_cosim. The area row takes the bounding
+box of sar10, 43889 um2 of the 120000 um2 that it allows.
+
+Full forms
+~~~~~~~~~~
+
+.. list-table:: fft bench, 1024 points, 511 cycles
+   :header-rows: 1
+
+   * - Figure
+     - ss_2v5_125c
+     - tt_3v3_27c
+     - ff_3v6_m40c
+   * - ``enob_bit``
+     - 9.814
+     - 9.429
+     - 9.762
+   * - ``sndr_db``
+     - 60.84
+     - 58.52
+     - 60.52
+   * - ``sfdr_db``
+     - 73.11
+     - 73.83
+     - 69.61
+   * - ``thd_db``
+     - -70.26
+     - -69.88
+     - -67.33
+
+The 1024-point figures come from ``signoff sim signoff/sar10.toml fft
+--at points=1024``, run once outside CI with ``--at chunks=2`` at ss and tt
+and ``--at chunks=4`` at ff, and their codes are committed as
+``tests/cases/fft_CORNER_1024.txt``.
+
+.. image:: fft_ss_2v5_125c.png
+   :alt: Spectrum of the 1024-point record at ss 2.5 V 125 C
+
+.. image:: fft_tt_3v3_27c.png
+   :alt: Spectrum of the 1024-point record at tt 3.3 V 27 C
+
+.. image:: fft_ff_3v6_m40c.png
+   :alt: Spectrum of the 1024-point record at ff 3.6 V -40 C
+
+``doc/spectrum.py`` draws each plot from the committed codes, in dB of the
+tone against frequency.
+
+The tt record reads 0.39 bit below ss and 0.33 bit below ff, while its THD
+and SFDR lie within 0.4 dB of the best of the three. Eight of its 1024 samples hold their
+input 1.9 LSB to 3.9 LSB off the sine fitted to the held samples, and each
+of their decisions follows its residue. ss and ff have no such sample. The
+same failure of one side's boost shows at the crossings below, and the case
+stands as ``kiesa:fft_held_sample_outliers`` in ``signoff/pending``.
+
+Figure of merit and noise budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Walden figure of merit, P / (2^ENOB fs), takes the power bench's full
+form of 16 conversions at tt 3.3 V (Results of the top cell), 27.41 uA
+from VDD or 90.45 uW, and the 1024-point ENOB
+at tt, 9.429 bit with its held-sample errors. It is 131.2 fJ a conversion
+step. It leaves out the SAR logic, which has no supply in these benches.
+
+The hand estimate of ENOB sums the noise powers of the budget for a tone
+0.5 dB below full scale: quantisation, 1/sqrt(12) = 0.289 LSB rms, the
+comparator's noise of the noise bench and the sampled kT/C noise of both
+sides on Kiesa's side model, in the LSB that the fft bench measures.
+
+.. list-table:: Hand estimate of ENOB against the full form
+   :header-rows: 1
+
+   * - Corner
+     - Comparator (LSB rms)
+     - kT/C (LSB rms)
+     - Hand (bit)
+     - Measured (bit)
+   * - ss_2v5_125c
+     - 0.0328
+     - 0.0120
+     - 9.908
+     - 9.814
+   * - tt_3v3_27c
+     - 0.0204
+     - 0.0088
+     - 9.914
+     - 9.429
+
+``tests/test_fft_bench.py::test_full_form_enob_against_the_hand_estimate``
+holds the two within 0.25 bit, half of what a factor of 2 in noise power
+moves. At ss they lie 0.094 bit apart, the distortion of the record. At tt
+the held-sample errors take 0.49 bit, and that case stands as a listed miss
+in ``signoff/pending``.
+
+Crossings
+~~~~~~~~~
+
+The crossings run once outside CI. The fft figures come from ``signoff sim
+CONFIGURATION fft --corner CORNER --at points=128`` on a development
+configuration with the four corners below and the fft bench of
+``signoff/sar10.toml``, 128 points and 63 cycles. The
+track and noise figures come from the crossing runs of the sampling switch
+and comparator guides. The linearity rows and the yields were not run at
+the crossings, and the supply current at the crossings ran at their own
+2.5 V, where the row holds at 3.3 V.
+
+.. list-table:: Rows of the specification at the crossings
+   :header-rows: 1
+
+   * - Row
+     - ss 2.5 V -40 C
+     - ff 2.5 V 125 C
+     - tt, high passives
+     - tt, low passives
+   * - enob (bit), 128 points
+     - 9.295
+     - 9.674
+     - 9.041
+     - 9.299
+   * - ``sndr_db``, 128 points
+     - 57.72
+     - 59.99
+     - 56.19
+     - 57.74
+   * - ``sfdr_db``, 128 points
+     - 69.33
+     - 69.07
+     - 67.81
+     - 69.89
+   * - ``thd_db``, 128 points
+     - -64.34
+     - -65.17
+     - -65.76
+     - -68.66
+   * - track_error (LSB)
+     - 0.037
+     - 0.074
+     - not run
+     - not run
+   * - comparator_noise (LSB rms)
+     - 0.0155
+     - 0.0337
+     - not run
+     - not run
+   * - supply current (uA) at 2.5 V
+     - 18.06
+     - 16.44
+     - not run
+     - not run
+
+Every crossing meets the enob row, the nearest at 9.041 bit at tt with
+high passives. In each record but that of ff 2.5 V 125 C one or two of the
+128 samples hold their input 2.2 LSB to 4.2 LSB off the sine fitted to the
+held samples, and each of their decisions then follows its residue: samples
+77 and 104 at ss 2.5 V -40 C, 40 and 108 at tt with high passives and 48 at
+tt with low passives. These samples set the records' SNDR, since the THD
+stays below -64 dB. A rerun of the first 42 conversions of the tt
+high-passives record repeats sample 40 exactly. There the N side's boosted
+gate rises only 1.4 V to 1.7 V above VINN through the track, against 2.93 V
+to 3.08 V in the 40 conversions before it, so that side tracks through a
+higher on-resistance and holds its input about 3.7 ns late. A run of
+samples 37 to 41 from a reset boosts sample 40 fully, at both ngspice's
+charge tolerance and the bench's, so the failed boost depends on the run's
+history or its time steps. Whether the bootstrap or the simulation is at
+fault is not found yet, and the case stands as
+``kiesa:fft_held_sample_outliers`` in ``signoff/pending``.

@@ -102,8 +102,13 @@ Findings of the plan's review
    * - 8
      - ENOB is judged without noise
      - serious
-     - Not built yet (step 7, the fft bench of the whole converter).
-     - None yet. The row stands in ``signoff/pending``.
+     - Fixed. The fft deck adds the sampled kT/C noise in series with each
+       input and the comparator's input-referred noise of the noise bench
+       at the same corner on each top plate, a new value for each decision
+       (converter guide, The fft bench).
+     - ``tests/test_fft_bench.py::test_doubling_the_comparator_noise_lowers_enob``
+       (8 points at tt, the comparator's noise at 1 and at 2 LSB rms) and
+       ``tests/test_fft_bench.py::test_full_form_enob_against_the_hand_estimate``
    * - 9
      - The DNL budget leaves out offset against common mode
      - serious
@@ -141,14 +146,13 @@ Findings of the plan's review
    * - 12
      - A full-scale tone of plus and minus VDD cannot be converted
      - minor
-     - Partly built. The linearity bench takes its LSB from the measured
-       weights, which include the top-plate parasitic, so the measured
-       range is known. The fft bench at -0.5 dB of that range comes with
-       step 7.
-     - The post script of ``linearity`` prints the measured LSB, 4.829 mV
-       at ss_2v5_125c against VDD/512 = 4.883 mV (``signoff run
-       signoff/sar10.toml -v``). The fft row stands as
-       ``sar10:spec:enob``.
+     - Fixed. The fft bench takes its full scale from the weights of the
+       extracted sar10, 1024 LSB from the loop's levels of transitions 1 and
+       1023, and converts a tone 0.5 dB below it. ENOB is not normalised.
+     - The fft bench prints the measured full scale, 4826.5 mV peak to
+       peak at ss_2v5_125c against 2 VDD = 5000 mV (``signoff sim
+       signoff/sar10.toml fft``), and the enob row of ``signoff run
+       signoff/sar10.toml`` holds it at every corner.
    * - 13
      - Track settling counted one side
      - minor
@@ -244,13 +248,17 @@ rule that the part must follow.
        is 0.56 um2. Channel charge, gate load and bootstrap current are
        understated after extraction.
      - serious
-     - A waffle switch in the converter also passes the track, fft and power
-       benches with each waffle cell modelled as W = 1.89 um and L = 0.56 um,
-       which has its effective W/L and its drawn gate area. Both runs must
-       pass. Built with step 5.
-     - ``kiesa:waffle_gate_area``. ``kiesa ratios`` shows the case on the
-       generated waffle switches, whose extracted gate area is 0.57 to 0.67
-       of the drawn one (``reports/ratios.txt``).
+     - Closed, since no waffle switch is used in the converter. The kit's
+       poly.11 in Magic's full rules flags every gate crossing over
+       diffusion, so no waffle cell passes DRC (the plan, Magic and the
+       waffle gate), and the sampling switch, the drivers and the comparator
+       are finger devices. A later waffle switch in the converter must still
+       pass the track, fft and power benches with each waffle cell modelled
+       as W = 1.89 um and L = 0.56 um, which has its effective W/L and its
+       drawn gate area.
+     - ``kiesa ratios`` shows the case on the generated waffle switches,
+       whose extracted gate area is 0.57 to 0.67 of the drawn one
+       (``reports/ratios.txt``).
 
 Findings of the review of the updated plan
 ------------------------------------------
@@ -290,7 +298,9 @@ fix and the test or run that covers it.
        S-curve takes 5 levels of 100 decisions at each common mode, with
        LATCH at a 50 ns period. The plan's 10 ns period would cut off the
        16 ns decisions of the extracted comparator at ss 2.5 V 125 C. The
-       fft bench is not built yet (step 7).
+       fft bench's CI form converts 24 points, since 128 points at three
+       corners would take about 3700 s of core time. The plan's 128-point
+       form stands as ``kiesa:fft_ci_points``.
      - CI time table below
    * - 17
      - The sampling switch exceeds 5.5 V from gate to channel on a
@@ -309,7 +319,8 @@ CI time
 
 The time of each bench's CI form comes from ``signoff sim
 signoff/sar10.toml BENCH -j 2`` under ``taskset -c 0,1``, with the CI
-form's samples.
+form's samples. The fft row was timed the same way on two other cores, with
+runs of other benches on the rest of the machine.
 
 .. list-table:: Benches of the converter, CI form, 2 cores
    :header-rows: 1
@@ -353,9 +364,12 @@ form's samples.
    * - carry, on the extracted sar10
      - ss 2.5 V 125 C, 9 transitions
      - 167
+   * - fft, on the extracted sar10
+     - 3 corners, 32 points each
+     - 610
    * - all benches
      -
-     - 1393
+     - 2003
 
 The noise row was timed with the earlier 100 ps noise step. The bench now
 steps its noise every 200 ps, which took tt alone from 622 s to 342 s on

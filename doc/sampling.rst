@@ -339,6 +339,12 @@ crossing. The kickback that the first decision leaves on the sample is the
 comparator's, and the pending row ``kiesa:comparator_kickback_residual``
 holds it until the carry bench shows what the later decisions see.
 
+In the fft bench's crossing runs the boost of one side fails in single
+conversions. In one conversion at tt with high passives the N side's gate
+rises only 1.4 V to 1.7 V above its input through the track, and the side
+holds its input about 3.7 ns late (converter guide, Crossings). The case
+stands as ``kiesa:fft_held_sample_outliers`` in ``signoff/pending``.
+
 .. list-table:: Device-voltage bench, largest magnitudes in V
    :header-rows: 1
 

@@ -1,12 +1,10 @@
 """Group weights of the extracted converter"""
 
-import os
-import subprocess
 from pathlib import Path
 
 from kiesa.analysis.carry import mean_weights, single_step_weights
 from kiesa.analysis.sar import BOTTOMS, read_plates
-from kiesa.sim import SPICEINIT
+from kiesa.sim import run_ngspice
 
 # Pins of sar10 after the inputs, in the order of its .subckt line
 GROUP_PINS = [f"d{side}{group}" for side in "pn" for group in range(8, -1, -1)]
@@ -37,16 +35,17 @@ def step_order(first):
     return {pin: sides.index(pin[1]) * 9 + (8 - int(pin[2])) for pin in GROUP_PINS}
 
 
-def weights_deck(header, netlist, vdd, first, name):
+def weights_deck(header, netlist, vdd, first, name, extra=()):
     """Deck that steps each group's bottom plate in turn, one side first, and writes both
-    top plates."""
+    top plates. extra holds a bench's own elements on the top plates, which load them
+    in the weights as in its own deck."""
     lines = ["group weights of the extracted sar10", f".include {header}",
              f".include {netlist}", f"Vdd vdd 0 {vdd:g}", f"Vinp inp 0 {vdd / 2:g}",
              f"Vinn inn 0 {vdd / 2:g}",
              f"Vsample sample 0 pwl(0 0 100n 0 100.1n {vdd:g} 256.25n {vdd:g} 256.35n 0)",
              "Xdut vdd 0 inp inn sample 0 " + " ".join("0" for _ in GROUP_PINS)
              + " outp outn sar10", "Coutp outp 0 5f", "Coutn outn 0 5f",
-             "Etopp topp 0 xdut.topp 0 1", "Etopn topn 0 xdut.topn 0 1"]
+             "Etopp topp 0 xdut.topp 0 1", "Etopn topn 0 xdut.topn 0 1", *extra]
     order = step_order(first)
     for pin in GROUP_PINS:
         start = WEIGHT_START_NS + order[pin] * WEIGHT_STEP_NS
@@ -63,21 +62,7 @@ def weights_deck(header, netlist, vdd, first, name):
     return "\n".join(lines)
 
 
-def run_ngspice(path, folder):
-    """Run one deck in batch ngspice, one thread, and fail on any error."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / f"{path.stem}.log"
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"}).returncode
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.lower().lstrip().startswith("error")]
-    if code != 0 or errors:
-        raise RuntimeError(f"ngspice {path.name} failed: {'; '.join(errors[:2]) or code}")
-
-
-def measure_weights(folder, header, netlist, vdd):
+def measure_weights(folder, header, netlist, vdd, extra=()):
     """Group weights of the extracted sar10 at one corner, the mean of both step orders."""
     folder = Path(folder)
     if tuple(BOTTOMS) != tuple(f"v({pin})" for pin in GROUP_PINS):
@@ -87,7 +72,7 @@ def measure_weights(folder, header, netlist, vdd):
         name = f"weights_{first}"
         print(f"* group weights of the extracted sar10, side {first.upper()} first", flush=True)
         path = folder / f"{name}.sp"
-        path.write_text(weights_deck(header, netlist, vdd, first, name))
+        path.write_text(weights_deck(header, netlist, vdd, first, name, extra))
         run_ngspice(path, folder)
         order = step_order(first)
         starts = [(WEIGHT_START_NS + order[pin] * WEIGHT_STEP_NS) * 1e-9 for pin in GROUP_PINS]

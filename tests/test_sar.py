@@ -7,8 +7,8 @@ import numpy
 import pytest
 
 from kiesa.analysis.ron import misses, spec_limits
-from kiesa.analysis.sar import (CODES, DECISIONS, check_offsets, check_weights, convert,
-                                linearity, transition_levels)
+from kiesa.analysis.sar import (CODES, DECISIONS, Linearity, check_offsets, check_weights,
+                                convert, linearity, transition_levels)
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sar10.limits.toml"
@@ -248,3 +248,17 @@ def test_garbled_transition_levels_fail():
         linearity(numpy.concatenate([numpy.arange(1022.0), [10.0]]))
     with pytest.raises(ValueError, match="no input range"):
         linearity(numpy.zeros(CODES - 1))
+
+
+@pytest.mark.parametrize("dnl, widest, narrowest", [([0.2, -0.1, 0.0], 1, 2),
+                                                    ([-0.1, 0.2, 0.0], 2, 1)])
+def test_report_names_the_widest_and_narrowest_code_in_both_orders(dnl, widest, narrowest):
+    result = Linearity(numpy.zeros(4), 4.8e-3, numpy.array(dnl),
+                       numpy.array([0.0, 0.1, -0.1, 0.0]), (7,))
+    lines = result.report()
+    print("\n".join(lines))
+    assert lines[0] == (f"* LSB 4.8000 mV, widest code {widest}, narrowest code {narrowest}, "
+                        "missing codes: 7")
+    assert "dnl_max_lsb = 0.200000" in lines
+    assert "dnl_min_lsb = -0.100000" in lines
+    assert "dnl_pass = 0" in lines

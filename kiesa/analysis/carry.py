@@ -1,12 +1,11 @@
 """Transition levels at the major carries from transistor-level conversions"""
 
-import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
-from kiesa.analysis.sar import BOTTOMS, CODES, DECISIONS, GROUPS, TOPS, Weights, check_weights
+from kiesa.analysis.sar import (BOTTOMS, CODES, DECISIONS, GROUPS, TOPS, Weights, check_weights,
+                                read_columns)
 
 # Transitions of the carry bench's CI form: the major carries and their neighbours
 TRANSITIONS = (255, 256, 257, 511, 512, 513, 767, 768, 769)
@@ -146,29 +145,7 @@ def corrected_input(transition, input_volts, conversion, weights_p, weights_n, v
 
 def read_conversions(path):
     """Read the conversion deck's columns, refusing a garbled or short file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no conversion record at {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
-    lines = [fields for fields in lines if fields]
-    if not lines or tuple(name.lower() for name in lines[0]) != COLUMNS:
-        raise ValueError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: expected {len(COLUMNS)} finite numbers, "
-                             f"got {' '.join(fields)!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ValueError(f"{path} holds {len(rows)} time points")
-    data = numpy.array(rows)
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: the time does not rise")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return read_columns(path, COLUMNS, "conversion record", rising=True)
 
 
 def rising_edges(time, trace, level):

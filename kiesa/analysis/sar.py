@@ -74,6 +74,20 @@ class Linearity:
                 "inl_max_lsb": self.inl_max_lsb, "inl_min_lsb": self.inl_min_lsb,
                 "dnl_pass": self.dnl_pass}
 
+    def report(self):
+        """Lines that a linearity bench prints: a note of the extremes, then the figures.
+
+        The widest and narrowest codes are the first of equal ones.
+        """
+        widest = int(numpy.argmax(self.dnl)) + 1
+        narrowest = int(numpy.argmin(self.dnl)) + 1
+        lines = [f"* LSB {self.lsb * 1e3:.4f} mV, widest code {widest}, narrowest code "
+                 f"{narrowest}, missing codes: {' '.join(map(str, self.missing_codes)) or 'none'}"]
+        for name, value in self.figures().items():
+            lines.append(f"{name} = {value:.6f}" if isinstance(value, float)
+                         else f"{name} = {value}")
+        return lines
+
 
 def check_weights(weights, side):
     """Return the nine group weights of a side, groups 8 down to 0, as an array.
@@ -184,15 +198,19 @@ def linearity(transitions):
     return Linearity(transitions, float(lsb), dnl, inl, codes)
 
 
-def read_plates(path):
-    """Read the plate voltages that the linearity deck writes, refusing garbled files."""
+def read_columns(path, columns, what, rising):
+    """Read a wrdata file of the given columns, refusing a garbled or short file.
+
+    what names the record in messages. The time must rise from row to row
+    where rising is true, and must not go back where it is false.
+    """
     path = Path(path)
     if not path.is_file():
-        raise ValueError(f"no plate voltages at {path}")
+        raise ValueError(f"no {what} at {path}")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines()]
     lines = [fields for fields in lines if fields]
-    if not lines or tuple(name.lower() for name in lines[0]) != COLUMNS:
-        raise ValueError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
+    if not lines or tuple(name.lower() for name in lines[0]) != tuple(columns):
+        raise ValueError(f"{path} does not start with the columns {' '.join(columns)}")
 
     # Numbers, one row a time point
     rows = []
@@ -201,16 +219,24 @@ def read_plates(path):
             values = [float(field) for field in fields]
         except ValueError:
             values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: expected {len(COLUMNS)} finite numbers, "
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: expected {len(columns)} finite numbers, "
                              f"got {' '.join(fields)!r}")
         rows.append(values)
     if len(rows) < 2:
         raise ValueError(f"{path} holds {len(rows)} time points")
     data = numpy.array(rows)
-    if numpy.any(numpy.diff(data[:, 0]) < 0):
+    steps = numpy.diff(data[:, 0])
+    if rising and numpy.any(steps <= 0):
+        raise ValueError(f"{path}: the time does not rise")
+    if numpy.any(steps < 0):
         raise ValueError(f"{path}: the time goes back")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def read_plates(path):
+    """Read the plate voltages that the linearity deck writes, refusing garbled files."""
+    return read_columns(path, COLUMNS, "plate voltages", rising=False)
 
 
 def group_weights(plates, vdd):

@@ -44,13 +44,14 @@ Sign-off is the `signoff` command, which the project does not contain. It runs D
 | `kiesa check soa NETLIST CELL WAVEFORM PREFIX` | fails a cell in which a thick-oxide device of a recorded transient exceeds 5.5 V on \|Vgs\| or \|Vgd\| or 10.5 V on \|Vds\| |
 | `make rtl` | builds the SAR logic as the shared object `build/rtl/sar_logic.so` that ngspice's d_cosim loads |
 | `make reports` | writes the short sign-off reports in `reports/` that the guides quote |
+| `.venv/bin/python doc/spectrum.py` | draws the spectrum of each corner's 1024-point fft record in `tests/cases/` as `doc/fft_CORNER.png` |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | `doc/switches.rst` | the switch library: cells, device fit, sizing, the waffle study and results |
-| `doc/converter.rst` | the converter: unit capacitor, capacitor array, SAR logic, group drivers, the top cell sar10 and its benches |
+| `doc/converter.rst` | the converter: unit capacitor, capacitor array, SAR logic, group drivers, the top cell sar10, its benches and its datasheet |
 | `doc/comparator.rst` | the comparator: circuit, ports, sizing, layout, benches, results at every corner and crossing, device mismatch fit and guard-ring check |
 | `doc/sampling.rst` | the bootstrapped sampling switch: circuit, ports, sizing, layout, track, delay and device-voltage benches, results at every corner and crossing |
 | `doc/design_review.rst` | every finding of the plan's reviews with its fix and the test or run that covers it |
