@@ -700,7 +700,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/sar10.toml`` in the
-clean-clone run of ``.ci/run`` on commit 44f0e50.
+clean-clone run of ``.ci/run`` on commit 5180e77.
 
 .. list-table::
    :header-rows: 1
@@ -915,11 +915,11 @@ Datasheet
 This section gives every row of the specification with its figure at each
 corner, then the crossings and the full forms that run outside CI. The
 figures of the three corners come from ``signoff run signoff/sar10.toml``
-in the clean-clone run of ``.ci/run`` on commit 44f0e50, except ENOB, which
-comes from ``signoff sim signoff/sar10.toml fft`` on the views of this
-commit, the CI form of 24 points. A record this short scatters ENOB by a few
-tenths of a bit, so ff 3.6 V -40 C reads above the 9.917 bit of an ideal
-10-bit converter at this tone.
+in the clean-clone run of ``.ci/run`` on commit 5180e77, where the fft
+bench runs its CI form of 24 points. Every row but enob reads as in the
+run of commit 44f0e50. A record this short scatters ENOB by a few tenths of
+a bit, so ff 3.6 V -40 C reads above the 9.917 bit of an ideal 10-bit
+converter at this tone.
 
 .. list-table:: Rows of the specification
    :header-rows: 1

@@ -108,7 +108,8 @@ Findings of the plan's review
        (converter guide, The fft bench).
      - ``tests/test_fft_bench.py::test_doubling_the_comparator_noise_lowers_enob``
        (8 points at tt, the comparator's noise at 1 and at 2 LSB rms) and
-       ``tests/test_fft_bench.py::test_full_form_enob_against_the_hand_estimate``
+       ``tests/test_fft_bench.py::test_full_form_enob_against_the_hand_estimate``,
+       which holds at ss and is a listed miss at tt
    * - 9
      - The DNL budget leaves out offset against common mode
      - serious
@@ -319,8 +320,7 @@ CI time
 
 The time of each bench's CI form comes from ``signoff sim
 signoff/sar10.toml BENCH -j 2`` under ``taskset -c 0,1``, with the CI
-form's samples. The fft row was timed the same way on two other cores, with
-runs of other benches on the rest of the machine.
+form's samples.
 
 .. list-table:: Benches of the converter, CI form, 2 cores
    :header-rows: 1
@@ -365,22 +365,22 @@ runs of other benches on the rest of the machine.
      - ss 2.5 V 125 C, 9 transitions
      - 167
    * - fft, on the extracted sar10
-     - 3 corners, 32 points each
-     - 610
+     - 3 corners, 24 points each
+     - 407
    * - all benches
      -
-     - 2003
+     - 1800
 
 The noise row was timed with the earlier 100 ps noise step. The bench now
 steps its noise every 200 ps, which took tt alone from 622 s to 342 s on
 one core (``signoff sim signoff/sar10.toml noise --corner tt_3v3_27c``).
 
 The stages of ``.ci/run`` come from its own stage lines, in a run of commit
-44f0e50 on a clean clone with an empty HOME under ``taskset -c 0,1``, with
-nothing else running on the machine. The whole run takes 36.6 minutes,
-within the 45 minutes that the plan allows, and leaves 8.4 minutes for the
-fft bench of the whole converter. Benches that run together on both cores
-take longer than alone, so this table, not the one above, sets the budget.
+5180e77 on a clean clone with an empty HOME under ``taskset -c 0,1``, with
+nothing else running on the machine. The whole run takes 41.3 minutes,
+within the 45 minutes that the plan allows. Benches that run together on
+both cores take longer than alone, so this table, not the one above, sets
+the budget.
 
 .. list-table:: Stages of .ci/run, clean clone, 2 cores
    :header-rows: 1
@@ -388,16 +388,17 @@ take longer than alone, so this table, not the one above, sets the budget.
    * - Stage
      - Time (s)
    * - set-up and build, with the SAR logic's shared object
-     - 53
-   * - extraction, pytest with the noise tests in a second process, guard
-       rings and the five sign-off runs of the switches on one core
-     - 441
-   * - sign-off of the converter, spec (1179 s) and faults (525 s)
-     - 1704
+     - 47
+   * - extraction, pytest with the noise tests and the fft bench's test in
+       processes of their own, guard rings and the five sign-off runs of
+       the switches on one core
+     - 590
+   * - sign-off of the converter, spec (1387 s) and faults (452 s)
+     - 1839
    * - comparing committed views with the build
      - 0
    * - total
-     - 2198
+     - 2476
 
 Findings of the review of the landed switches
 ----------------------------------------------
