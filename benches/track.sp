@@ -3,13 +3,14 @@ track bench: full-scale differential step through both sampling switches into th
 * old sample. In hold the input steps from minus to plus full scale with a
 * 5 ns edge. SAMPLE then rises at 150 ns and falls 156.25 ns later, in the
 * middle of cycle 3, and LATCH first rises half a cycle after that. The
-* held differential sample is read as LATCH first rises and compared with
-* the source voltage at the SAMPLE edge, so the error holds the settling,
-* the charge injection and the feedthrough of both switches. The change that
-* the first decision leaves on the held sample after its reset is printed
-* beside it. Each side swings from 1 % to 99 % of VDD, the full scale of
-* about 0.98 VDD. The bottom plates stay at VSS, as they do for the first
-* decision.
+* held differential sample is read as LATCH first crosses half of VDD and
+* compared with the source voltage at the SAMPLE edge. The first decision's
+* kickback has begun by then, so the error holds the settling but only part
+* of the switches' charge injection and feedthrough. The change that the
+* first decision leaves on the held sample after its reset, from that same
+* instant, is printed beside it. Each side swings from 1 % to 99 % of VDD,
+* the full scale of about 0.98 VDD. The bottom plates stay at VSS, as they
+* do for the first decision.
 
 .param low=0.01 high=0.99 edge=5n
 .param track_start=150n track=156.25n period=62.5n
@@ -45,7 +46,7 @@ meas tran supply find v(vdd) at=1n
 let lsb = supply / 512
 let half_supply = supply / 2
 
-* Held sample just before the first LATCH edge, against the input at the sampling edge
+* Held sample as the first LATCH edge crosses half of VDD, against the input at the sampling edge
 meas tran sampling_time when v(sample)=half_supply fall=2
 meas tran latch_time when v(latch)=half_supply rise=1
 meas tran input_at_edge find input at=sampling_time

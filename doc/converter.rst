@@ -470,7 +470,9 @@ part of the cell.
      - the only supply, on metal3 rails below the comparator
    * - VINP, VINN
      - analog in
-     - differential input, on each sampling switch's VIN track
+     - differential input, on each sampling switch's VIN track. The rows
+       hold with each input driven through 50 ohm, the source of the
+       track, power, carry and fft benches.
    * - SAMPLE
      - in
      - bootstrapped switches on while high
@@ -851,24 +853,26 @@ current bench. The bench reads 1.16 times their sum of 24.23 uA, since it
 also holds the clearing pulse, the bootstrap, the sampling switches' clock
 inverters and the drivers.
 
-The carry bench at ss 2.5 V 125 C locates 8 of its 9 transitions. Codes
-255, 256, 511, 512 and 768 are 0.975, 0.963, 0.953, 0.930 and 0.992 LSB
-wide. The transitions near a quarter of full scale lie 0.60 LSB to
-0.76 LSB inside the loop's, +0.61 to +0.76 LSB at 255 to 257 and -0.60 to
--0.71 LSB at 768 and 769, so each side's MSB step in a conversion there is
-smaller than its weight from a held mid-scale sample. Transition 767 is not
-located, since the second decision after the N side's MSB step took 1 on a
-residue of -0.64 LSB. The narrowest code of ``linearity_top`` at ss 2.5 V
-125 C is 512, 0.726 LSB wide in the loop, because the MSB's weight from a
-1.2 V step of its top plate lies only 0.726 LSB above the sum of the lower
-groups' weights. The carry bench finds that code 0.930 LSB wide in the
-converter itself. At the crossing ff 2.5 V 125 C the mirror case leaves
-transition 257 unlocated, the second decision after the P side's MSB step
-taking 0 on +0.53 LSB, so the decision after an MSB step favours the side
-that did not step. The loop over every code with the bench's weights
-is that of ``linearity_top`` below. The two misses stand in ``signoff/pending`` as
-``kiesa:carry_difference`` and ``kiesa:carry_transitions`` with these
-findings.
+The carry bench at ss 2.5 V 125 C locates 8 of its 9 transitions. The
+transitions near a quarter of full scale lie 0.60 LSB to 0.76 LSB inside
+the loop's, +0.61 to +0.76 LSB at 255 to 257 and -0.60 to -0.71 LSB at 768
+and 769, so each side's MSB step in a conversion there is smaller than its
+weight from a held mid-scale sample. Transition 767 is not located, since
+the second decision after the N side's MSB step took 1 on a residue of
+-0.64 LSB. At the crossing ff 2.5 V 125 C the mirror case leaves transition
+257 unlocated, the second decision after the P side's MSB step taking 0 on
++0.53 LSB, so the decision after an MSB step favours the side that did not
+step. The two misses stand in ``signoff/pending`` as
+``kiesa:carry_difference`` and ``kiesa:carry_transitions``.
+
+The carry bench takes the comparator's threshold at zero at each deciding
+decision, so its code widths and the carry DNL rows of the table above
+leave out that threshold shift after an MSB step. They are not the
+converter's own code widths beside the carries, which no bench of the
+project measures. The bench's weights also drive the loop over every code
+of ``linearity_top``. Its narrowest code at ss 2.5 V 125 C is 512, 0.726 LSB
+wide, because the MSB's weight from a 1.2 V step of its top plate lies only
+0.726 LSB above the sum of the lower groups' weights.
 
 .. list-table:: Crossings, run once outside CI
    :header-rows: 1
@@ -919,7 +923,11 @@ in the clean-clone run of ``.ci/run`` on commit 5180e77, where the fft
 bench runs its CI form of 24 points. Every row but enob reads as in the
 run of commit 44f0e50. A record this short scatters ENOB by a few tenths of
 a bit, so ff 3.6 V -40 C reads above the 9.917 bit of an ideal 10-bit
-converter at this tone.
+converter at this tone. The dnl and inl rows come from the loop over every
+code with one extracted weight a group, and are not the converter's own
+code widths beside the carries (Results of the top cell). The rows hold
+with each input driven through 50 ohm, the source of the track, power,
+carry and fft benches.
 
 .. list-table:: Rows of the specification
    :header-rows: 1

@@ -158,9 +158,9 @@ Findings of the plan's review
      - Track settling counted one side
      - minor
      - Fixed. The track bench drives both sampling switches with a
-       differential step and reads the held differential sample against the
-       source voltage at the sampling edge, so that both sides' settling,
-       charge injection and feedthrough count. It fits the differential time
+       differential step and reads the held differential sample, as LATCH
+       first crosses half of VDD, against the source voltage at the sampling
+       edge, so that both sides' settling counts. It fits the differential time
        constant, 9.89 ns at ss 2.5 V 125 C against 10.55 ns from Kiesa's
        equation for the slower side.
      - ``signoff run signoff/sar10.toml`` (track_error row) and
@@ -206,9 +206,10 @@ rule that the part must follow.
        and 767 to 769 from transistor-level conversions with the SAR logic
        in d_cosim and holds the widths of codes 255, 256, 511, 512, 767 and
        768 to the DNL rows. At ss 2.5 V 125 C it locates 8 of the 9, and the
-       widths it measures give DNL from -0.070 LSB to -0.008 LSB. The one
-       it misses stands open, since the decision after an MSB step took 1
-       on a residue of -0.64 LSB.
+       widths it takes with the comparator's threshold at zero give DNL from
+       -0.070 LSB to -0.008 LSB, leaving out the threshold shift after an
+       MSB step. The one it misses stands open, since the decision after an
+       MSB step took 1 on a residue of -0.64 LSB.
      - the carry rows of ``signoff run signoff/sar10.toml`` and
        ``tests/test_carry.py``; ``kiesa:carry_transitions`` and
        ``kiesa:carry_difference`` stand in ``signoff/pending``
@@ -527,7 +528,7 @@ the fix and the test or run that covers it.
 Findings of the top cell's benches
 ----------------------------------
 
-The benches of the extracted sar10 found four gaps. Each row gives the fix
+The benches of the extracted sar10 found five gaps. Each row gives the fix
 and the test or run that covers it.
 
 .. list-table::
@@ -585,3 +586,10 @@ and the test or run that covers it.
        by 0.137 fF at every corner.
      - ``tests/test_top.py`` (mirror images) and the side_balance row of
        ``signoff run signoff/sar10.toml``
+   * - T5
+     - The guides claimed that the track error holds both switches' whole
+       pedestal and that the carry bench gives the converter's own code
+       widths, and named no input source.
+     - minor
+     - Guides and pending rows corrected.
+     - Documents only

@@ -223,10 +223,11 @@ and the comparator. Each side swings from 1 % to 99 % of VDD through
 50 ohm. The input steps from minus to plus full scale in hold with a 5 ns
 edge. SAMPLE then rises for 156.25 ns and falls in the middle of cycle 3,
 and LATCH first rises half a cycle later. The bench reads the held
-differential sample as LATCH first rises and prints its distance from the
-source voltage at the sampling edge as ``error_lsb`` for the track_error
-row. The error therefore holds the settling, the charge injection and the
-feedthrough of both switches. The bench also prints:
+differential sample as LATCH first crosses half of VDD and prints its
+distance from the source voltage at the sampling edge as ``error_lsb`` for
+the track_error row. The reading falls after the first decision's kickback
+has begun, so the error holds the settling but only part of the switches'
+charge injection and feedthrough. The bench also prints:
 
 - ``tau_ns``, the time constant of the differential settling from 20 mV to
   2 mV of remainder;
@@ -235,7 +236,9 @@ feedthrough of both switches. The bench also prints:
 - ``discharge_ns``, the time from the sampling edge until that gate is
   0.3 V above its input;
 - ``kickback_lsb``, the change that the first decision leaves on the held
-  sample once the comparator has reset.
+  sample once the comparator has reset, measured from the instant of
+  ``error_lsb``. It leaves out the part of the kickback before that
+  instant.
 
 A switch too slow to settle to 2 mV prints no time constant, and its error
 still counts.
@@ -336,7 +339,8 @@ The track error meets its 0.25 LSB row everywhere. At ss 2.5 V 125 C the
 bench fits 9.89 ns where Kiesa's equation gives 10.55 ns for the side at
 VIN = VDD. The boosted gate edge stays above 3 ns at ff 3.6 V -40 C and its
 crossing. The kickback that the first decision leaves on the sample is the
-comparator's, and the pending row ``kiesa:comparator_kickback_residual``
+comparator's, measured from the instant LATCH first crosses half of VDD,
+and the pending row ``kiesa:comparator_kickback_residual``
 holds it until the carry bench shows what the later decisions see.
 
 In the fft bench's crossing runs the boost of one side fails in single
